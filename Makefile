@@ -1,0 +1,35 @@
+# trugate-mux build
+
+SHELL := bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD := build
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(LEAVES))
+
+.PHONY: all netlists clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf cell
+# The leaf is placed once in a small top schematic, so that xschem writes its .subckt line with the
+# parameters of its symbol; only that subcircuit is kept.
+$(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym | $(HOME)/.xschem
+	@mkdir -p $(BUILD)/wrap $(@D)
+	{ printf 'v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\nC {%s.sym} 0 0 0 0 {name=x1}\n' $*; \
+	  awk '/^B 5/ {match($$0, /name=[^ }]+/); printf "C {iopin.sym} %g %g 0 0 {name=p%d lab=%s}\n", ($$3+$$5)/2, ($$4+$$6)/2, NR, substr($$0, RSTART+5, RLENGTH-5)}' xschem/$*.sym; \
+	} > $(BUILD)/wrap/$*_top.sch
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  -l $(BUILD)/wrap/$*.log -o $(BUILD)/wrap $(BUILD)/wrap/$*_top.sch
+	awk '/^\.subckt /{on=1} on{print} /^\.ends/{on=0}' $(BUILD)/wrap/$*_top.spice > $@
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+$(HOME)/.xschem:
+	mkdir -p $@
+
+clean:
+	rm -rf $(BUILD)
+
+include rtl/rules.mk

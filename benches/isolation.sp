@@ -1,0 +1,29 @@
+* trugate_mux off-isolation bench: channel 0 on at 2 V, channel 1 off with 100 kHz on its tap
+.include mux_setup.spice
+.param vdd=1.8 vddh=8.0 vssh=-1.5 vref=3.0 ibias=1u
+
+* Tap 0 at 2 V; tap 1 carries 1 V of 100 kHz around 2 V from 70 us on
+vt0 TS0 0 2
+rt0 TS0 TAP0 10k
+vt1 TS1 0 sin(2 1 100k 70u)
+rt1 TS1 TAP1 10k
+vt2 TS2 0 2
+rt2 TS2 TAP2 10k
+vt3 TS3 0 2
+rt3 TS3 TAP3 10k
+cadc OUT 0 5p
+
+* Channel 0 taken at 64.5 us
+vs0 SEL0_SRC 0 0
+vs1 SEL1_SRC 0 0
+
+.control
+save OUT TAP1 CAL_DONE
+tran 5n 110u 0 20n
+meas tran cal_done_us when v(cal_done)=0.8 rise=1
+* Two whole periods, once the select has settled
+meas tran out_pp pp v(out) from=90u to=110u
+meas tran tap_pp pp v(tap1) from=90u to=110u
+let off_isolation_db = 20*log10(out_pp/tap_pp)
+print off_isolation_db
+.endc
