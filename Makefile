@@ -7,9 +7,13 @@ BUILD := build
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(patsubst %,$(BUILD)/netlist/%.spice,$(LEAVES))
 
-.PHONY: all netlists clean
+.PHONY: all netlists python mux check code-sweep clean
 
-all: netlists
+PYTHON_ENV := $(BUILD)/venv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export PATH := $(CURDIR)/$(PYTHON_ENV)/bin:$(PATH)
+
+all: netlists python
 
 netlists: $(NETLISTS)
 
@@ -28,6 +32,27 @@ $(BUILD)/netlist/%.spice: xschem/%.sch xschem/%.sym | $(HOME)/.xschem
 
 $(HOME)/.xschem:
 	mkdir -p $@
+
+# Pinned Python packages, beside those of the system
+python: $(PYTHON_ENV)/.done
+
+$(PYTHON_ENV)/.done: requirements.txt
+	python3 -m venv --system-site-packages $(PYTHON_ENV)
+	$(PYTHON_ENV)/bin/python -m pip install --quiet -r requirements.txt
+	touch $@
+
+# Whole mux at the typical corner
+mux: all
+	signoff sim signoff/trugate_mux.toml mux --corner tt
+
+# Tests of the measurement scripts, then every sign-off configuration
+check: all
+	python -m pytest -q tests
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Replica V_GS at every DAC code, beside the calibrated code, at the slow and fast corners
+code-sweep: all
+	signoff sim signoff/trugate_mux.toml code_sweep mux --corner ss_cold,ss_hot,ff_hot,tt
 
 clean:
 	rm -rf $(BUILD)

@@ -21,6 +21,8 @@ vs1 SEL1_SRC 0 0
 save OUT TAP1 CAL_DONE
 tran 5n 110u 0 20n
 meas tran cal_done_us when v(cal_done)=0.8 rise=1
+let cal_end_us = cal_done_us*1e6
+print cal_end_us
 * Two whole periods, once the select has settled
 meas tran out_pp pp v(out) from=90u to=110u
 meas tran tap_pp pp v(tap1) from=90u to=110u

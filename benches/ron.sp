@@ -17,6 +17,8 @@ vs1 SEL1_SRC 0 0
 save TAP0 OUT CAL_DONE
 tran 5n 108u 0 20n
 meas tran cal_done_us when v(cal_done)=0.8 rise=1
+let cal_end_us = cal_done_us*1e6
+print cal_end_us
 let ron = (v(tap0)-v(out))/100u
 meas tran ron_max_ohm max ron from=67u to=107u
 meas tran ron_min_ohm min ron from=67u to=107u

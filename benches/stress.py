@@ -7,6 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 SPICE_FILES = ["spice/trugate_mux.spice", "spice/channel.spice", "spice/analog_switch.spice", "spice/replica.spice",
                "spice/trugate_ctrl_cosim.spice"]
@@ -32,7 +34,7 @@ def logical_lines(text):
     for raw in text.split("\n"):
         line = re.sub(r"\s\$.*|;.*", "", raw).rstrip()
         if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
+            lines[-1] += " " + line[1:].strip()
         elif line and not line.lstrip().startswith("*"):
             lines.append(line.strip())
     return lines
@@ -80,6 +82,32 @@ def devices(subcircuits, instances, prefix="", mapping=None):
             raise StressError(f"{path} uses {model}, which no file defines")
 
 
+def read_raw(path):
+    """(names, array of points by variables) of an ngspice binary raw file of real data."""
+    try:
+        blob = Path(path).read_bytes()
+    except OSError as error:
+        raise StressError(f"can't read {path}: {error}") from None
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise StressError(f"{path} is not a binary raw file")
+    header = blob[:marker].decode(errors="replace")
+    try:
+        count = int(re.search(r"No\. Variables:\s*(\d+)", header)[1])
+        points = int(re.search(r"No\. Points:\s*(\d+)", header)[1])
+    except TypeError:
+        raise StressError(f"{path} has no variable or point count") from None
+    if "complex" in re.search(r"Flags:\s*(.*)", header)[1]:
+        raise StressError(f"{path} holds complex data")
+    names = re.findall(r"(?m)^\s+\d+\s+(\S+)\s+\S+", header.split("\nVariables:", 1)[-1])
+    if len(names) != count:
+        raise StressError(f"{path} lists {len(names)} of {count} variables")
+    data = np.frombuffer(blob, dtype="<f8", offset=marker + 8)
+    if data.size != count * points:
+        raise StressError(f"{path} holds {data.size} values for {count} variables at {points} points")
+    return names, data.reshape(points, count)
+
+
 def family(model):
     for name in RATINGS:
         if name in model:
@@ -87,23 +115,33 @@ def family(model):
     raise StressError(f"no rating is known for {model}")
 
 
-def voltage(node):
-    return "0" if node in ("0", "gnd") else f"v({node})"
-
-
 def checks(model, nodes):
-    """ngspice expressions whose largest value over time must stay at or below zero."""
+    """(name, terminals, limit, kind) for each rating of the device. A pair is held in magnitude against
+    its limit; a junction, given as (p side, n side), against forward bias."""
     limits = RATINGS[family(model)]
     pairs = {"gs": ("g", "s"), "ds": ("d", "s"), "gd": ("g", "d"), "gb": ("g", "b"), "db": ("d", "b"), "sb": ("s", "b")}
-    found = [f"vecmax(abs({voltage(nodes[a])}-{voltage(nodes[b])}))-{limit}" for key, limit in limits.items() for a, b in [pairs[key]]]
-    # Junctions: the body is p-type for an nfet and n-type for a pfet
-    body = voltage(nodes["b"])
+    found = [(key, pairs[key], limit, "pair") for key, limit in limits.items()]
+    # Junctions: the body is p-type for an nfet and n-type for a pfet, which sits in an n-well over the substrate
     for terminal in "ds":
-        side = voltage(nodes[terminal])
-        found.append(f"vecmax({body}-{side})-{FORWARD_LIMIT}" if "nfet" in model else f"vecmax({side}-{body})-{FORWARD_LIMIT}")
+        found.append((f"{terminal} junction", ("b", terminal) if "nfet" in model else (terminal, "b"), FORWARD_LIMIT, "junction"))
     if "pfet" in model:
-        found.append(f"vecmax(0-{body})-{FORWARD_LIMIT}")
+        found.append(("n-well", ("0", "b"), FORWARD_LIMIT, "junction"))
     return found
+
+
+def margins(listed, trace):
+    """Least margin of each device over the run, with the rating that sets it. trace(node) gives a node's voltages."""
+    result = []
+    for path, model, nodes in listed:
+        least = None
+        for name, (first, second), limit, kind in checks(model, nodes):
+            a = trace(nodes.get(first, first))
+            b = trace(nodes.get(second, second))
+            worst = float(np.max(np.abs(a - b))) if kind == "pair" else float(np.max(a - b))
+            if least is None or limit - worst < least[0]:
+                least = (limit - worst, name)
+        result.append((path, model, *least))
+    return result
 
 
 def build_deck(folder):
@@ -126,14 +164,16 @@ def build_deck(folder):
     if not (ROOT / "build/cosim/trugate_ctrl.vvp").is_file():
         raise StressError("build/cosim/trugate_ctrl.vvp is missing: run make")
     image.symlink_to(ROOT / "build/cosim/trugate_ctrl.vvp")
-    body = body.replace("$ROOT/build/cosim/trugate_ctrl.vvp", "./cosim.vvp")
+    wrapper = (ROOT / "spice/trugate_ctrl_cosim.spice").read_text().replace("$ROOT/build/cosim/trugate_ctrl.vvp", "./cosim.vvp")
+    (folder / "trugate_ctrl_cosim.spice").write_text(wrapper)
+    body = body.replace(f".include {(ROOT / 'spice/trugate_ctrl_cosim.spice').resolve()}", f".include {folder.resolve() / 'trugate_ctrl_cosim.spice'}")
+    nodes = sorted({node for _, _, terminals in listed for node in terminals.values() if node not in ("0", "gnd")})
     lines = ["* stress bench with rating checks", f".include {header}", f".include {netlist}", body, ".control",
-             "set num_threads=1", f"tran 2n {STOP} 0 5n"]
-    for index, (path, model, nodes) in enumerate(listed):
-        lines.append(f"let r{index} = " + " ".join(f"max({expression}," for expression in checks(model, nodes)[:-1])
-                     + checks(model, nodes)[-1] + ")" * (len(checks(model, nodes)) - 1))
-    lines += [f"print r{index}" for index in range(len(listed))]
-    lines += [".endc", ".end"]
+             "set num_threads=1"]
+    lines += ["save " + " ".join(nodes[start:start + 20]) for start in range(0, len(nodes), 20)]
+    lines += ["save cal_done", f"tran 1n {STOP} 0 5n", "meas tran cal_done_s when v(cal_done)=0.8 rise=1"]
+    # Store the run on a 1 ns grid, in binary, for the rating checks
+    lines += ["linearize", "set filetype=binary", "write stress.raw", ".endc", ".end"]
     (folder / "stress_run.sp").write_text("\n".join(lines) + "\n")
     return listed
 
@@ -147,14 +187,24 @@ def main():
         (folder / "stress_run.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0 or re.search(r"(?m)^(Error|Timestep too small)|doAnalyses: TRAN:", done.stdout + done.stderr):
             raise StressError(f"ngspice failed; see {folder / 'stress_run.log'}")
-        excess = {int(index): float(value) for index, value in re.findall(r"(?m)^r(\d+) = (\S+)", done.stdout)}
-        if len(excess) != len(listed):
-            raise StressError(f"ngspice printed {len(excess)} of {len(listed)} device results")
-        worst = max(excess, key=excess.get)
-        ranked = sorted(excess, key=excess.get, reverse=True)[:5]
-        for index in ranked:
-            print(f"stress: {listed[index][0]} ({listed[index][1]}) margin {-excess[index]:.4f} V", file=sys.stderr)
-        print(f"rating_margin_v = {-excess[worst]:.6g}")
+        if not re.search(r"(?m)^cal_done_s\s*=\s*\d", done.stdout):
+            raise StressError("calibration never ended, so the run does not show the calibrated mux")
+        names, data = read_raw(folder / "stress.raw")
+        column = {name.lower(): index for index, name in enumerate(names)}
+
+        def trace(node):
+            if node in ("0", "gnd"):
+                return np.zeros(len(data))
+            for key in (f"v({node})", node):
+                if key in column:
+                    return data[:, column[key]]
+            raise StressError(f"the run has no voltage of {node}")
+
+        results = margins(listed, trace)
+        ranked = sorted(results, key=lambda item: item[2])
+        for path, model, margin, rating in ranked[:8]:
+            print(f"stress: {path} ({model}) {rating}: margin {margin:.4f} V", file=sys.stderr)
+        print(f"rating_margin_v = {ranked[0][2]:.6g}")
     except (StressError, KeyError, OSError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1

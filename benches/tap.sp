@@ -21,6 +21,8 @@ vs1 SEL1_SRC 0 0
 save CAL_DONE i(vt0) i(vt1) i(vt2) i(vt3)
 tran 5n 107u 0 20n
 meas tran cal_done_us when v(cal_done)=0.8 rise=1
+let cal_end_us = cal_done_us*1e6
+print cal_end_us
 * Channel 0 on at 4 V: 20 us after its select
 meas tran a0 avg i(vt0) from=84.5u to=85.4u
 meas tran a1 avg i(vt1) from=84.5u to=85.4u

@@ -21,6 +21,8 @@ vs1 SEL1_SRC 0 0
 save OUT CH_EN0 CAL_DONE
 tran 1n 76u 0 2n
 meas tran cal_done_us when v(cal_done)=0.8 rise=1
+let cal_end_us = cal_done_us*1e6
+print cal_end_us
 meas tran v_final find v(out) at=70.4u
 meas tran en_rise when v(ch_en0)=0.8 rise=1 from=64u
 meas tran on_90 when v(out)=0.9*v_final rise=1 from=64u

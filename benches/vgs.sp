@@ -21,6 +21,8 @@ vs1 SEL1_SRC 0 0
 save CAL_DONE xmux.xch0.xswitch.g xmux.xch0.xswitch.s
 tran 2n 88u 0 5n
 meas tran cal_done_us when v(cal_done)=0.8 rise=1
+let cal_end_us = cal_done_us*1e6
+print cal_end_us
 let vgs = v(xmux.xch0.xswitch.g)-v(xmux.xch0.xswitch.s)
 * Settled at the end of each 5 us dwell, at 0, 2 and 4 V in
 meas tran vgs_0v find vgs at=69.4u

@@ -31,12 +31,12 @@ C {lab_pin.sym} 620 0 0 0 {name=l10 lab=OFF_N}
 C {lab_pin.sym} 660 30 0 1 {name=l11 lab=PG}
 C {lab_pin.sym} 660 0 0 1 {name=l12 lab=VDDH}
 T {Shuts the mirror while OFF_N is low} 700 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 0 0 0 {name=M4 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 0 0 0 {name=M4 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=PG}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=ON}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=B}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=B}
-T {M_on: body at B in its own well, for a larger boost swing} 1020 -50 0 0 0.2 0.2 {}
+T {M_on: body at B in its own well. W 2 keeps the mirror gate within 5.5 V of VDDH during the boost} 1020 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 0 0 0 {name=M5 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=l17 lab=B}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=ON_N}
