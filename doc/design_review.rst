@@ -79,8 +79,9 @@ Findings of the first review
    * - R10
      - An off channel's drain, p-well and deep n-well form a vertical NPN that injects into OUT.
      - serious
-     - The S shunt keeps every drain junction reverse-biased; each node of the hold and fast clamps is pulled
-       to G while the channel is off, so no clamp junction forward-biases at turn-off.
+     - The S shunt keeps every drain junction reverse-biased once S has settled. Both clamps hang from G
+       through a PMOS switch gated by S and are parked at S while the channel is off, so no clamp junction or
+       well forward-biases. The stress bench still finds S driven below GND at turn-off (see the pending list).
      - stress bench (``rating_margin_v``, junctions over 0.3 V count), tap bench (``i_tap_na``)
    * - R11
      - Four thick threshold drops could not be bracketed by a 4-bit DAC over corners.

@@ -2,7 +2,7 @@
 
 .subckt analog_switch IN OUT SH ON ON_N OFF_N OFF NHOLD PHOLD VDDH VSSH GND
 xcore IN OUT G S SH VDDH GND switch_core wsw=64 nfsw=8 cgs=14
-xon G S ON ON_N OFF_N NHOLD VDDH VSSH on_driver con=12
+xon G S ON ON_N OFF_N SH NHOLD VDDH VSSH on_driver con=12
 xoff G S OFF_N OFF ON PHOLD VDDH VSSH off_driver coff=12
 
 * Estimated wire loads
@@ -13,6 +13,6 @@ cw_s S GND 20f
 * Isolated p-well of the switch pair over its deep n-well, about 30 um x 25 um. The kit's pw2dn
 * diode model gives false currents on these nodes in ngspice, so the junction is kept as its capacitance.
 cw_pw S VDDH 0.4p
-* Wells of the off follower and of the clamp pull-downs, which sit at G
+* Well of the off follower, which sits at G
 cw_gw G VDDH 10f
 .ends analog_switch

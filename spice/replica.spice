@@ -5,7 +5,7 @@
 .subckt replica EN GREP PCAS NHOLD PHOLD VDDL VDDH VSSH GND
 xshift EN SH ON ON_N OFF_N OFF PCAS VDDL VDDH VSSH GND level_shifter
 xcore GND GND GREP GND SH VDDH GND switch_core wsw=8 nfsw=1 cgs=4.95
-xon GREP GND ON ON_N OFF_N NHOLD VDDH VSSH on_driver con=4.24
+xon GREP GND ON ON_N OFF_N SH NHOLD VDDH VSSH on_driver con=4.24
 xoff GREP GND OFF_N OFF ON PHOLD VDDH VSSH off_driver coff=4.24
 
 * Estimated wire loads

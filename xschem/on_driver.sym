@@ -7,7 +7,7 @@ template="name=x1 con=12"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 170 {}
+B 4 -60 -10 60 190 {}
 T {@symname} -50 -30 0 0 0.3 0.3 {}
 T {@name} -50 -50 0 0 0.2 0.2 {}
 L 4 -80 10 -60 10 {}
@@ -26,11 +26,14 @@ L 4 -80 90 -60 90 {}
 B 5 -82.5 87.5 -77.5 92.5 {name=OFF_N dir=in}
 T {OFF_N} -55 84 0 0 0.2 0.2 {}
 L 4 -80 110 -60 110 {}
-B 5 -82.5 107.5 -77.5 112.5 {name=NHOLD dir=in}
-T {NHOLD} -55 104 0 0 0.2 0.2 {}
+B 5 -82.5 107.5 -77.5 112.5 {name=SH dir=in}
+T {SH} -55 104 0 0 0.2 0.2 {}
 L 4 -80 130 -60 130 {}
-B 5 -82.5 127.5 -77.5 132.5 {name=VDDH dir=inout}
-T {VDDH} -55 124 0 0 0.2 0.2 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=NHOLD dir=in}
+T {NHOLD} -55 124 0 0 0.2 0.2 {}
 L 4 -80 150 -60 150 {}
-B 5 -82.5 147.5 -77.5 152.5 {name=VSSH dir=inout}
-T {VSSH} -55 144 0 0 0.2 0.2 {}
+B 5 -82.5 147.5 -77.5 152.5 {name=VDDH dir=inout}
+T {VDDH} -55 144 0 0 0.2 0.2 {}
+L 4 -80 170 -60 170 {}
+B 5 -82.5 167.5 -77.5 172.5 {name=VSSH dir=inout}
+T {VSSH} -55 164 0 0 0.2 0.2 {}
