@@ -23,7 +23,55 @@ driver's gate-source voltage equals VREF.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one run of `signoff run signoff/trugate_mux.toml` at commit 9fddf20, on
+the transistor schematic at the corners tt (27 C), ss_cold (-20 C), ss_hot (85 C) and ff_hot (85 C),
+with the supplies of each corner, and over 20 mismatch seeds at tt for the two mismatch rows. "At tt"
+is the typical figure and "Worst" the worst over every corner of the row. The logic rows come from the
+logic's Icarus bench and its OpenROAD flow, which no transistor corner bears on.
+
+| Row | Limit | At tt | Worst, where | Status | Source |
+|---|---|---|---|---|---|
+| function_tt | ≥ 4 channels | 4 | 4, tt | met | schematic |
+| function | ≥ 4 channels | 4 | 4, tt | met | schematic |
+| settle | ≤ 1 mV | 0.8709 | 0.8709, tt | met | schematic |
+| break_before_make | ≥ 10 ns | 515.2 | 515.2, tt | met | schematic |
+| static_current | ≤ 0.5 uA | 0.3146 | 0.3146, tt | met | schematic |
+| ron_max | ≤ 200 ohm | 76.74 | 96.59, ss_hot | met | schematic |
+| ron_flatness | ≤ 1.1 | 1.08 | 1.088, ss_hot | met | schematic |
+| t_on | ≤ 250 ns | 48.52 | 55.84, ss_cold | met | schematic |
+| t_off | ≤ 250 ns | 66.53 | 69.6, ff_hot | met | schematic |
+| vgs_settled | ≥ 2.6 V | 2.967 | 2.849, ff_hot | met | schematic |
+| vgs_peak | ≤ 5 V | 3.965 | 4.519, ff_hot | met | schematic |
+| vgs_settled_mismatch | ≥ 2.6 V | 2.876 to 3.093 (20 seeds) | 2.876, tt sample 19 | met | schematic |
+| vgs_peak_mismatch | ≤ 5 V | 3.928 to 4.003 (20 seeds) | 4.003, tt sample 2 | met | schematic |
+| tap_current | ≤ 5 nA | 0.08073 | 0.7297, ff_hot | met | schematic |
+| device_ratings | ≥ 0 V | -0.6998 | -0.7608, ss_cold | missed | schematic |
+| start_up | ≤ 0.3 V | 0.6891 | 0.772, ss_cold | missed | schematic |
+| off_isolation | ≤ -70 dB | -119.7 | -114.7, ss_cold | met (stretch) | schematic |
+| ron_stretch | ≤ 120 ohm | 76.74 | 96.59, ss_hot | met (stretch) | schematic |
+| model_t_on | ≤ 15 % | none | none | not built (pending) | none |
+| logic_bench | ≤ 0 | 0 | 0, tt | met | logic bench |
+| logic_reset | ≤ 0 | 0 | 0, tt | met | logic bench |
+| calibration_clocks | ≤ 64 clocks | 62 | 62, tt | met | logic bench |
+| flow_violations | ≤ 0 | 0 | 0, tt | met | OpenROAD flow |
+| flow_setup_slack | ≥ 0 ns | 97.03 | 97.03, tt | met | OpenROAD flow |
+| flow_hold_slack | ≥ 0 ns | 0.1108 | 0.1108, tt | met | OpenROAD flow |
+| replica_reenable_peak | ≤ 5 V | 3.252 | 3.688, ff_hot | met | schematic |
+
+Two rows are missed and stand on the pending list with their cause:
+
+- `device_ratings`: at turn-off the tail of the off boost pulls G down after the switch has opened,
+  and the gate-source capacitor drags the floating S with it, to about 1 V below GND at ss_cold before the
+  shunt takes over. That forward-biases the shunt's drain junction and, through the clamp parked at S,
+  the hold clamp follower's n-well. Every other device keeps its rating.
+- `start_up`: the four channels stay at or below 0.15 V at every corner while the supplies ramp. The
+  figure is the replica's gate, which the VDDH ramp lifts by 0.55 to 0.77 V through its off follower's
+  well before IBIAS gives the drivers their hold current, because the replica's gate capacitance is one
+  eighth of a channel's. The replica's switch joins GND to GND.
+
+The own row `replica_reenable_peak` holds the replica's gate over a calibration, 500 us with REP_EN low
+and a second enable. The code sweep of `doc/code_sweep.rst` gives the calibrated code at each corner and
+the drift of V_GS at a held code.
 
 Every figure comes from the transistor schematic with estimated wire loads, simulated in ngspice with
 the logic co-simulated in Icarus. None comes from an extracted layout yet, because the channel has not
