@@ -15,7 +15,8 @@ SPICE_FILES = ["spice/trugate_mux.spice", "spice/channel.spice", "spice/analog_s
 STIMULUS = "benches/stress.sp"
 STOP = "82u"
 
-# Ratings by device family: gate to source, drain to source and gate to drain, in V
+# Ratings by device family, in V. The 1.8 V devices are held at the top of the VDDL range, 1.98 V, because
+# the specification runs the logic and the kit's cells there.
 RATINGS = {
     "g5v0d10v5": {"gs": 5.5, "ds": 10.5, "gd": 10.5},
     "01v8": {"gs": 1.98, "ds": 1.98, "gd": 1.98, "gb": 1.98, "db": 1.98, "sb": 1.98},
