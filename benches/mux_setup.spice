@@ -1,10 +1,6 @@
 * trugate_mux under its logic, with supplies, reference, bias and clock
 
-.include ../spice/trugate_mux.spice
-.include ../spice/channel.spice
-.include ../spice/analog_switch.spice
-.include ../spice/replica.spice
-.include ../spice/trugate_ctrl_cosim.spice
+.include mux_cells.spice
 
 * Supplies, each channel's high supply through its own sense source
 vdl VDDL 0 {vdd}

@@ -1,9 +1,5 @@
 * trugate_mux power-up bench: supplies ramped with the mux disabled, VDDL last and then VDDL first
-.include ../spice/trugate_mux.spice
-.include ../spice/channel.spice
-.include ../spice/analog_switch.spice
-.include ../spice/replica.spice
-.include ../spice/trugate_ctrl_cosim.spice
+.include mux_cells.spice
 .param vdd=1.8 vddh=8.0 vssh=-1.5 vref=3.0 ibias=1u
 
 * First VDDH and VSSH in 10 us, IBIAS at 60 us and VDDL at 100 us; all off from 200 us;

@@ -10,9 +10,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-SPICE_FILES = ["spice/trugate_mux.spice", "spice/channel.spice", "spice/analog_switch.spice", "spice/replica.spice",
-               "spice/trugate_ctrl_cosim.spice"]
 STIMULUS = "benches/stress.sp"
+COSIM = ROOT / "spice/trugate_ctrl_cosim.spice"
+IMAGE = ROOT / "build/cosim/trugate_ctrl.vvp"
 STOP = "82u"
 
 # Ratings by device family, in V. The 1.8 V devices are held at the top of the VDDL range, 1.98 V, because
@@ -60,9 +60,14 @@ def read_subcircuits(texts):
 
 
 def top_instances(text):
-    return [(words[0].lower(), [word.lower() for word in words[1:-1]], words[-1].lower())
-            for words in (line.split() for line in logical_lines(text))
-            if words[0][0].lower() == "x" and "=" not in words[-1]]
+    """(instance, nodes, model) of each instance outside any subcircuit."""
+    found, depth = [], 0
+    for words in (line.split() for line in logical_lines(text)):
+        first = words[0].lower()
+        depth += (first == ".subckt") - (first == ".ends")
+        if depth == 0 and first[0] == "x" and "=" not in words[-1]:
+            found.append((first, [word.lower() for word in words[1:-1]], words[-1].lower()))
+    return found
 
 
 def devices(subcircuits, instances, prefix="", mapping=None):
@@ -145,29 +150,35 @@ def margins(listed, trace):
     return result
 
 
+def inline(path, found):
+    """The file's text with every project .include read in, and the names of the files read in found.
+    The logic's wrapper is read with its image linked into the run folder, because ngspice lowers the case
+    of the path in sim_args."""
+    text = path.read_text()
+    if path.resolve() == COSIM.resolve():
+        text = text.replace("$ROOT/build/cosim/trugate_ctrl.vvp", "./cosim.vvp")
+    found.append(path.resolve())
+
+    def read_in(match):
+        return inline((path.parent / match[1]).resolve(), found)
+
+    return re.sub(r"(?m)^\.include\s+(\S+)\s*$", read_in, text)
+
+
 def build_deck(folder):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    stimulus = (ROOT / STIMULUS).read_text()
-    setup = (ROOT / "benches/mux_setup.spice").read_text()
-    texts = [Path(netlist).read_text()] + [(ROOT / name).read_text() for name in SPICE_FILES]
-    # Only the IP's devices are rated; the logic's cells are the bench's model of the logic
-    listed = list(devices(read_subcircuits(texts), [one for one in top_instances(setup) if one[2] == "trugate_mux"]))
-    if not listed:
-        raise StressError("no device was found under the bench's instances")
-
-    def absolute(text):
-        return re.sub(r"(?m)^\.include\s+(\S+)", lambda match: f".include {(ROOT / 'benches' / match[1]).resolve()}", text)
-
-    body = absolute(stimulus.split("\n", 1)[1]).replace(f".include {(ROOT / 'benches/mux_setup.spice').resolve()}", absolute(setup))
-    # ngspice lowers the case of the path in sim_args, so the logic's image is linked into the run folder
+    if not IMAGE.is_file():
+        raise StressError("build/cosim/trugate_ctrl.vvp is missing: run make")
     image = folder / "cosim.vvp"
     image.unlink(missing_ok=True)
-    if not (ROOT / "build/cosim/trugate_ctrl.vvp").is_file():
-        raise StressError("build/cosim/trugate_ctrl.vvp is missing: run make")
-    image.symlink_to(ROOT / "build/cosim/trugate_ctrl.vvp")
-    wrapper = (ROOT / "spice/trugate_ctrl_cosim.spice").read_text().replace("$ROOT/build/cosim/trugate_ctrl.vvp", "./cosim.vvp")
-    (folder / "trugate_ctrl_cosim.spice").write_text(wrapper)
-    body = body.replace(f".include {(ROOT / 'spice/trugate_ctrl_cosim.spice').resolve()}", f".include {folder.resolve() / 'trugate_ctrl_cosim.spice'}")
+    image.symlink_to(IMAGE)
+    read = []
+    body = inline(ROOT / STIMULUS, read).split("\n", 1)[1]
+    # Only the IP's devices are rated; the logic's cells are the bench's model of the logic
+    texts = [Path(netlist).read_text()] + [path.read_text() for path in read]
+    listed = list(devices(read_subcircuits(texts), [one for one in top_instances(body) if one[2] == "trugate_mux"]))
+    if not listed:
+        raise StressError("no device was found under the bench's instances")
     nodes = sorted({node for _, _, terminals in listed for node in terminals.values() if node not in ("0", "gnd")})
     lines = ["* stress bench with rating checks", f".include {header}", f".include {netlist}", body, ".control",
              "set num_threads=1"]
@@ -202,6 +213,8 @@ def main():
             raise StressError(f"the run has no voltage of {node}")
 
         results = margins(listed, trace)
+        # The waveforms take some 200 MB a corner and serve nothing else
+        (folder / "stress.raw").unlink()
         ranked = sorted(results, key=lambda item: item[2])
         for path, model, margin, rating in ranked[:8]:
             print(f"stress: {path} ({model}) {rating}: margin {margin:.4f} V", file=sys.stderr)

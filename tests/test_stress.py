@@ -117,3 +117,19 @@ def test_read_raw_refuses_bad_files(tmp_path):
 def test_comments_continuations_and_control_blocks():
     lines = stress.logical_lines("* title\nxa 1 2\n+ 3 cell w=1\n.control\nxb 4 5 other\n.endc\nxc 6 7 cell ; note\n")
     assert lines == ["xa 1 2 3 cell w=1", "xc 6 7 cell"]
+
+
+def test_top_instances_skip_subcircuit_bodies():
+    found = stress.top_instances(read("cells.spice") + read("top.spice"))
+    assert found == [("xtop", ["in", "out", "vdd"], "top")]
+
+
+def test_inline_reads_nested_includes(tmp_path):
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "leaf.spice").write_text("r1 a b 1k\n")
+    (tmp_path / "middle.spice").write_text(".include sub/leaf.spice\nr2 b c 1k\n")
+    (tmp_path / "deck.sp").write_text("* title\n.include middle.spice\n")
+    read = []
+    text = stress.inline(tmp_path / "deck.sp", read)
+    assert "r1 a b 1k" in text and "r2 b c 1k" in text and ".include" not in text
+    assert len(read) == 3
