@@ -2,15 +2,14 @@
 .include mux_setup.spice
 .param vdd=1.8 vddh=8.0 vssh=-1.5 vref=3.0 ibias=1u
 
-* Tap 0 at 2 V; tap 1 carries 1 V of 100 kHz around 2 V from 70 us on
+xmux TAP0 TAP1 OUT VREF IBIAS CH_EN0 CH_EN1 DAC0 DAC1 DAC2 DAC3 REP_EN CMP_EN CMP_OUT
++ VDDH_SRC VDDH_SRC VDDH VSSH VDDL 0 trugate_two
+
+* Tap 0 at 2 V; tap 1 carries 1 V of 100 kHz around 2 V from 70 us; both behind 10 kohm
 vt0 TS0 0 2
 rt0 TS0 TAP0 10k
 vt1 TS1 0 sin(2 1 100k 70u)
 rt1 TS1 TAP1 10k
-vt2 TS2 0 2
-rt2 TS2 TAP2 10k
-vt3 TS3 0 2
-rt3 TS3 TAP3 10k
 cadc OUT 0 5p
 
 * Channel 0 taken at 64.5 us
@@ -18,11 +17,17 @@ vs0 SEL0_SRC 0 0
 vs1 SEL1_SRC 0 0
 
 .control
-save OUT TAP1 CAL_DONE
-tran 5n 110u 0 20n
+save OUT TAP1 CAL_DONE DAC0 DAC1 DAC2 DAC3
+tran 5n 110u 0 50n
 meas tran cal_done_us when v(cal_done)=0.8 rise=1
 let cal_end_us = cal_done_us*1e6
-print cal_end_us
+meas tran code_b0 find v(dac0) at=64u
+meas tran code_b1 find v(dac1) at=64u
+meas tran code_b2 find v(dac2) at=64u
+meas tran code_b3 find v(dac3) at=64u
+let code = (code_b0 gt 0.8) + 2*(code_b1 gt 0.8) + 4*(code_b2 gt 0.8) + 8*(code_b3 gt 0.8)
+print cal_end_us code
+
 * Two whole periods, once the select has settled
 meas tran out_pp pp v(out) from=90u to=110u
 meas tran tap_pp pp v(tap1) from=90u to=110u

@@ -60,30 +60,51 @@ def crossings(time, values, level=0.0):
     return found
 
 
-def break_before_make(time, gate_voltages, start=0.0):
-    """Least time from one channel's V_GS falling below 0 V to another's rising above it, in s.
-
-    Where another channel is still above 0 V when one rises, the gap is negative: the time until
-    that channel falls. Only rises after start count. None where no channel rises after start.
-    """
+def gap_spans(time, gate_voltages, start=0.0):
+    """The least gap of each channel that rises above 0 V after start, as (gap in s, first edge, second
+    edge, channel). The gap runs from another channel's V_GS falling below 0 V to the rise. Where another
+    channel is still above 0 V at the rise, the gap is negative and runs to that channel's fall."""
     events = {name: crossings(time, values) for name, values in gate_voltages.items()}
-    gaps = []
+    spans = []
     for name, own in events.items():
         for rise, sense in own:
             if sense < 0 or rise < start:
                 continue
+            found = []
             for other, values in gate_voltages.items():
                 if other == name:
                     continue
                 falls = [when for when, way in events[other] if way < 0]
                 if np.interp(rise, time, values) > 0:
                     later = [when for when in falls if when > rise]
-                    gaps.append(rise - (later[0] if later else time[-1]))
+                    fall = later[0] if later else time[-1]
+                    found.append((rise - fall, rise, fall, name))
                 else:
                     earlier = [when for when in falls if when <= rise]
                     if earlier:
-                        gaps.append(rise - earlier[-1])
-    return min(gaps) if gaps else None
+                        found.append((rise - earlier[-1], earlier[-1], rise, name))
+            if found:
+                spans.append(min(found, key=lambda span: span[0]))
+    return spans
+
+
+def break_before_make(time, gate_voltages, start=0.0):
+    """Least gap from one channel's V_GS falling below 0 V to another's rising above it, in s.
+
+    Where another channel is still above 0 V when one rises, the gap is negative: the time until
+    that channel falls. Only rises after start count. None where no channel rises after start.
+    """
+    spans = gap_spans(time, gate_voltages, start)
+    return min(span[0] for span in spans) if spans else None
+
+
+def lowest_between(time, values, first, second):
+    """Least of values from first to second, with both ends interpolated."""
+    if not time[0] <= first <= second <= time[-1]:
+        raise MeasureError(f"span {first:g} to {second:g} s lies outside the run")
+    ends = np.interp([first, second], time, values)
+    inside = values[(time > first) & (time < second)]
+    return float(min(ends.min(), inside.min())) if inside.size else float(ends.min())
 
 
 def settle_errors(time, out, windows, delay):

@@ -2,6 +2,14 @@
 .include mux_setup.spice
 .param vdd=1.8 vddh=8.0 vssh=-1.5 vref=3.0 ibias=1u
 
+* Each channel's high supply through its own sense source
+vic0 VDDH_SRC VDDH_CH0 0
+vic1 VDDH_SRC VDDH_CH1 0
+vic2 VDDH_SRC VDDH_CH2 0
+vic3 VDDH_SRC VDDH_CH3 0
+xmux TAP0 TAP1 TAP2 TAP3 OUT VREF IBIAS CH_EN0 CH_EN1 CH_EN2 CH_EN3 DAC0 DAC1 DAC2 DAC3
++ REP_EN CMP_EN CMP_OUT VDDH_CH0 VDDH_CH1 VDDH_CH2 VDDH_CH3 VDDH VSSH VDDL 0 trugate_mux
+
 * Taps behind the 10 kohm board resistors
 vt0 TS0 0 4.0
 vt1 TS1 0 0.0
@@ -24,7 +32,7 @@ vs1 SEL1_SRC 0 pwl(0 0 73u 0 73.001u {vdd} 79u {vdd} 79.001u 0)
 save OUT CAL_DONE DAC0 DAC1 DAC2 DAC3 i(vih) i(vic0) i(vic1) i(vic2) i(vic3)
 + xmux.xch0.xswitch.g xmux.xch0.xswitch.s xmux.xch1.xswitch.g xmux.xch1.xswitch.s
 + xmux.xch2.xswitch.g xmux.xch2.xswitch.s xmux.xch3.xswitch.g xmux.xch3.xswitch.s
-tran 2n 96u 0 5n
+tran 2n 96u 0 20n
 
 * Check that calibration ended and print its code
 meas tran cal_done_us when v(cal_done)=0.8 rise=1

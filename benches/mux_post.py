@@ -4,8 +4,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, average, break_before_make, channels_within, column, figure,  # noqa: E402
-                     load_table, settle_errors, worst_magnitude)
+from measure import (MeasureError, average, channels_within, column, figure, gap_spans, load_table,  # noqa: E402
+                     lowest_between, settle_errors, worst_magnitude)
 
 # Sampling edges of the select sequence in the deck, with the channel taken and its tap voltage.
 TAPS = {0: 4.0, 1: 0.0, 2: 3.5, 3: 0.5}
@@ -28,9 +28,17 @@ def measure(path):
 
     # Gate voltages of all four channels, unselected ones included
     gates = {channel: column(table, f"xmux.xch{channel}.xswitch.g-xmux.xch{channel}.xswitch.s") for channel in TAPS}
-    gap = break_before_make(time, gates, start=FIRST_SELECT - 0.5e-6)
-    if gap is None:
-        raise MeasureError("no channel turned on")
+    spans = gap_spans(time, gates, start=FIRST_SELECT - 0.5e-6)
+    if not spans:
+        raise MeasureError("no channel turned on after another")
+    gap = min(span[0] for span in spans)
+
+    # Lowest OUT between the two edges of each select's gap
+    lowest = []
+    for span_gap, first, second, channel in sorted(spans, key=lambda span: span[1]):
+        lowest.append(lowest_between(time, out, first, second))
+        print(f"gap before channel {channel}, {first * 1e6:.3f} to {second * 1e6:.3f} us: {span_gap * 1e9:.1f} ns, "
+              f"lowest OUT {lowest[-1]:+.4f} V", file=sys.stderr)
 
     # Static current per channel in the quiet window
     shared = abs(average(time, column(table, "i(vih)"), *QUIET))
@@ -40,6 +48,7 @@ def measure(path):
     return [figure("channels_ok", channels_within(errors, SETTLE_LIMIT, list(TAPS))),
             figure("settle_error_mv", abs(worst_magnitude([error for _, error in errors])) * 1e3),
             figure("bbm_gap_ns", gap * 1e9),
+            figure("out_gap_min_v", min(lowest)),
             figure("idd_channel_ua", (max(own) + shared / 4) * 1e6)]
 
 

@@ -1,16 +1,12 @@
-* trugate_mux under its logic, with supplies, reference, bias and clock
+* trugate_mux logic, supplies, reference, bias and clock
 
 .include mux_cells.spice
 
-* Supplies, each channel's high supply through its own sense source
+* Supplies; each bench places its top and feeds the channels from VDDH_SRC
 vdl VDDL 0 {vdd}
 vdh VDDH_SRC 0 {vddh}
 vsh VSSH 0 {vssh}
 vih VDDH_SRC VDDH 0
-vic0 VDDH_SRC VDDH_CH0 0
-vic1 VDDH_SRC VDDH_CH1 0
-vic2 VDDH_SRC VDDH_CH2 0
-vic3 VDDH_SRC VDDH_CH3 0
 
 * Reference and bias
 vrf VREF_SRC 0 {vref}
@@ -28,5 +24,3 @@ rs1 SEL1_SRC SEL1 1k
 xctrl CLK EN SEL0 SEL1 CMP_OUT CH_EN0 CH_EN1 CH_EN2 CH_EN3 DAC0 DAC1 DAC2 DAC3 REP_EN CMP_EN CAL_DONE
 + VDDL 0 trugate_ctrl_cosim
 ccal CAL_DONE 0 5f
-xmux TAP0 TAP1 TAP2 TAP3 OUT VREF IBIAS CH_EN0 CH_EN1 CH_EN2 CH_EN3 DAC0 DAC1 DAC2 DAC3
-+ REP_EN CMP_EN CMP_OUT VDDH_CH0 VDDH_CH1 VDDH_CH2 VDDH_CH3 VDDH VSSH VDDL 0 trugate_mux

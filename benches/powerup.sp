@@ -37,7 +37,7 @@ xmux TAP0 TAP1 TAP2 TAP3 OUT VREF IBIAS CH_EN0 CH_EN1 CH_EN2 CH_EN3 DAC0 DAC1 DA
 .control
 save xmux.xch0.xswitch.g xmux.xch0.xswitch.s xmux.xch1.xswitch.g xmux.xch1.xswitch.s
 + xmux.xch2.xswitch.g xmux.xch2.xswitch.s xmux.xch3.xswitch.g xmux.xch3.xswitch.s xmux.grep
-tran 10n 400u 0 50n
+tran 10n 400u 0 200n
 let vgs0 = v(xmux.xch0.xswitch.g)-v(xmux.xch0.xswitch.s)
 let vgs1 = v(xmux.xch1.xswitch.g)-v(xmux.xch1.xswitch.s)
 let vgs2 = v(xmux.xch2.xswitch.g)-v(xmux.xch2.xswitch.s)

@@ -1,25 +1,43 @@
-* trugate_mux on-resistance bench: 100 uA forced through channel 0 while OUT is ramped 0 to 4 V
+* trugate_mux on-resistance bench: about 100 uA through channel 0 while OUT is ramped 0 to 4 V
 .include mux_setup.spice
 .param vdd=1.8 vddh=8.0 vssh=-1.5 vref=3.0 ibias=1u
 
-* 100 uA into tap 0 once calibration has ended; OUT held by a ramped source
-ift 0 TAP0 pwl(0 0 64u 0 64.5u 100u)
+* The whole mux, because the low end of the range is read 2 us after turn-on, in the boost's tail, which
+* the idle channels' load on the hold lines shapes
+xmux TAP0 TAP1 TAP2 TAP3 OUT VREF IBIAS CH_EN0 CH_EN1 CH_EN2 CH_EN3 DAC0 DAC1 DAC2 DAC3
++ REP_EN CMP_EN CMP_OUT VDDH_SRC VDDH_SRC VDDH_SRC VDDH_SRC VDDH VSSH VDDL 0 trugate_mux
+
+* Tap 0 behind 10 kohm, 1 V above OUT once calibration has ended; OUT held by a ramped source
+vt0 TS0 0 pwl(0 0 64u 0 64.5u 1 67u 1 107u 5)
+rt0 TS0 TAP0 10k
 vout OUT 0 pwl(0 0 67u 0 107u 4)
-ct1 TAP1 0 1p
-ct2 TAP2 0 1p
-ct3 TAP3 0 1p
+
+* Idle taps behind 10 kohm
+vt1 TS1 0 2
+rt1 TS1 TAP1 10k
+vt2 TS2 0 2
+rt2 TS2 TAP2 10k
+vt3 TS3 0 2
+rt3 TS3 TAP3 10k
 
 * Channel 0 taken at 64.5 us
 vs0 SEL0_SRC 0 0
 vs1 SEL1_SRC 0 0
 
 .control
-save TAP0 OUT CAL_DONE
-tran 5n 108u 0 20n
+save TS0 TAP0 OUT CAL_DONE DAC0 DAC1 DAC2 DAC3
+tran 5n 108u 0 50n
 meas tran cal_done_us when v(cal_done)=0.8 rise=1
 let cal_end_us = cal_done_us*1e6
-print cal_end_us
-let ron = (v(tap0)-v(out))/100u
+meas tran code_b0 find v(dac0) at=64u
+meas tran code_b1 find v(dac1) at=64u
+meas tran code_b2 find v(dac2) at=64u
+meas tran code_b3 find v(dac3) at=64u
+let code = (code_b0 gt 0.8) + 2*(code_b1 gt 0.8) + 4*(code_b2 gt 0.8) + 8*(code_b3 gt 0.8)
+print cal_end_us code
+
+* Switch current from the drop across the tap resistor
+let ron = (v(tap0)-v(out))*10k/(v(ts0)-v(tap0))
 meas tran ron_max_ohm max ron from=67u to=107u
 meas tran ron_min_ohm min ron from=67u to=107u
 meas tran ron_0v find ron at=67u

@@ -1,5 +1,5 @@
-"""Device ratings of the whole mux over the stress bench: every device against its gate and drain
-ratings, and every junction against 0.3 V of forward bias."""
+"""Device ratings of the mux over the stress bench: every device against its gate and drain ratings,
+and every junction against 0.3 V of forward bias."""
 
 import os
 import re
@@ -14,6 +14,10 @@ STIMULUS = "benches/stress.sp"
 COSIM = ROOT / "spice/trugate_ctrl_cosim.spice"
 IMAGE = ROOT / "build/cosim/trugate_ctrl.vvp"
 STOP = "82u"
+# The truncation error sets the step at the edges; at tt, 50 ns gave the margins of a 5 ns max step within 3 mV
+MAX_STEP = "50n"
+# Tops of the IP that a bench may place; the logic's cells beside them are the bench's model of the logic
+TOPS = ("trugate_mux", "trugate_one", "trugate_two")
 
 # Ratings by device family, in V. The 1.8 V devices are held at the top of the VDDL range, 1.98 V, because
 # the specification runs the logic and the kit's cells there.
@@ -165,6 +169,23 @@ def inline(path, found):
     return re.sub(r"(?m)^\.include\s+(\S+)\s*$", read_in, text)
 
 
+def rated_instances(body):
+    """The bench's top-level instances of the IP, whose devices are rated."""
+    found = [one for one in top_instances(body) if one[2] in TOPS]
+    if not found:
+        raise StressError(f"the bench places none of {', '.join(TOPS)}")
+    return found
+
+
+def corner_params(header_text):
+    """The header's .param lines, to be stated again after the stimulus: a .param line in the stimulus
+    would otherwise set the typical supplies at every corner."""
+    found = [line.strip() for line in header_text.splitlines() if line.strip().lower().startswith(".param ")]
+    if not any(re.match(r"(?i)\.param\s+vdd\s*=", line) for line in found):
+        raise StressError("the header sets no vdd, so the corner's supplies are unknown")
+    return found
+
+
 def build_deck(folder):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     if not IMAGE.is_file():
@@ -174,16 +195,19 @@ def build_deck(folder):
     image.symlink_to(IMAGE)
     read = []
     body = inline(ROOT / STIMULUS, read).split("\n", 1)[1]
-    # Only the IP's devices are rated; the logic's cells are the bench's model of the logic
     texts = [Path(netlist).read_text()] + [path.read_text() for path in read]
-    listed = list(devices(read_subcircuits(texts), [one for one in top_instances(body) if one[2] == "trugate_mux"]))
+    listed = list(devices(read_subcircuits(texts), rated_instances(body)))
     if not listed:
         raise StressError("no device was found under the bench's instances")
     nodes = sorted({node for _, _, terminals in listed for node in terminals.values() if node not in ("0", "gnd")})
-    lines = ["* stress bench with rating checks", f".include {header}", f".include {netlist}", body, ".control",
-             "set num_threads=1"]
+    restated = corner_params(Path(header).read_text())
+    lines = ["* stress bench with rating checks", f".include {header}", f".include {netlist}", body, *restated,
+             ".control", "set num_threads=1"]
     lines += ["save " + " ".join(nodes[start:start + 20]) for start in range(0, len(nodes), 20)]
-    lines += ["save cal_done", f"tran 1n {STOP} 0 5n", "meas tran cal_done_s when v(cal_done)=0.8 rise=1"]
+    lines += ["save cal_done dac0 dac1 dac2 dac3", f"tran 1n {STOP} 0 {MAX_STEP}",
+              "meas tran cal_done_s when v(cal_done)=0.8 rise=1"]
+    lines += [f"meas tran code_b{bit} find v(dac{bit}) at=64u" for bit in range(4)]
+    lines += ["let code = (code_b0 gt 0.8) + 2*(code_b1 gt 0.8) + 4*(code_b2 gt 0.8) + 8*(code_b3 gt 0.8)", "print code"]
     # Store the run on a 1 ns grid, in binary, for the rating checks
     lines += ["linearize", "set filetype=binary", "write stress.raw", ".endc", ".end"]
     (folder / "stress_run.sp").write_text("\n".join(lines) + "\n")
@@ -201,6 +225,8 @@ def main():
             raise StressError(f"ngspice failed; see {folder / 'stress_run.log'}")
         if not re.search(r"(?m)^cal_done_s\s*=\s*\d", done.stdout):
             raise StressError("calibration never ended, so the run does not show the calibrated mux")
+        code = re.search(r"(?m)^code\s*=\s*(\S+)", done.stdout)
+        print(f"stress: calibrated code {float(code[1]):.0f}" if code else "stress: no code was printed", file=sys.stderr)
         names, data = read_raw(folder / "stress.raw")
         column = {name.lower(): index for index, name in enumerate(names)}
 

@@ -1,38 +1,37 @@
-* trugate_mux tap current bench: DC current into each tap, channel on and off, after 20 us
+* trugate_mux tap current bench: DC current into tap 0 with channel 0 on and off, at 4 and 0 V, 20 us after each select
 .include mux_setup.spice
 .param vdd=1.8 vddh=8.0 vssh=-1.5 vref=3.0 ibias=1u
 
-* Taps at 4 and 0 V behind 10 kohm; each source measures its tap's current
-vt0 TS0 0 4
+xmux TAP0 OUT VREF IBIAS CH_EN0 DAC0 DAC1 DAC2 DAC3 REP_EN CMP_EN CMP_OUT VDDH_SRC VDDH VSSH VDDL 0 trugate_one
+
+* Tap 0 behind 10 kohm, stepped only while channel 0 is off; its source measures the tap's current.
+* While channel 0 is off, OUT holds the other level on the ADC capacitor.
+vt0 TS0 0 pwl(0 4 86u 4 86.1u 0 127u 0 127.1u 4)
 rt0 TS0 TAP0 10k
-vt1 TS1 0 0
-rt1 TS1 TAP1 10k
-vt2 TS2 0 4
-rt2 TS2 TAP2 10k
-vt3 TS3 0 0
-rt3 TS3 TAP3 10k
 cadc OUT 0 5p
 
-* Channel 0 (4 V) taken at 64.5 us, channel 1 (0 V) at 85.5 us
-vs0 SEL0_SRC 0 pwl(0 0 85u 0 85.001u {vdd})
+* Channel 0 taken at 64.5 us (4 V), off at 85.5 us (0 V, OUT 4 V), taken at 105.5 us (0 V)
+* and off at 126.5 us (4 V, OUT 0 V); the select of channel 1, which is not placed, only turns it off
+vs0 SEL0_SRC 0 pwl(0 0 85u 0 85.001u {vdd} 105u {vdd} 105.001u 0 126u 0 126.001u {vdd})
 vs1 SEL1_SRC 0 0
 
 .control
-save CAL_DONE i(vt0) i(vt1) i(vt2) i(vt3)
-tran 5n 107u 0 20n
+save CAL_DONE DAC0 DAC1 DAC2 DAC3 i(vt0)
+tran 5n 147.5u 0 50n
 meas tran cal_done_us when v(cal_done)=0.8 rise=1
 let cal_end_us = cal_done_us*1e6
-print cal_end_us
-* Channel 0 on at 4 V: 20 us after its select
-meas tran a0 avg i(vt0) from=84.5u to=85.4u
-meas tran a1 avg i(vt1) from=84.5u to=85.4u
-meas tran a2 avg i(vt2) from=84.5u to=85.4u
-meas tran a3 avg i(vt3) from=84.5u to=85.4u
-* Channel 1 on at 0 V
-meas tran b0 avg i(vt0) from=105.5u to=106.4u
-meas tran b1 avg i(vt1) from=105.5u to=106.4u
-meas tran b2 avg i(vt2) from=105.5u to=106.4u
-meas tran b3 avg i(vt3) from=105.5u to=106.4u
-let i_tap_na = 1e9*max(max(max(abs(a0), abs(a1)), max(abs(a2), abs(a3))), max(max(abs(b0), abs(b1)), max(abs(b2), abs(b3))))
+meas tran code_b0 find v(dac0) at=64u
+meas tran code_b1 find v(dac1) at=64u
+meas tran code_b2 find v(dac2) at=64u
+meas tran code_b3 find v(dac3) at=64u
+let code = (code_b0 gt 0.8) + 2*(code_b1 gt 0.8) + 4*(code_b2 gt 0.8) + 8*(code_b3 gt 0.8)
+print cal_end_us code
+
+* Average over the last 0.9 us of each state
+meas tran i_on_4v avg i(vt0) from=84.5u to=85.4u
+meas tran i_off_0v avg i(vt0) from=104.5u to=105.4u
+meas tran i_on_0v avg i(vt0) from=125.5u to=126.4u
+meas tran i_off_4v avg i(vt0) from=146.5u to=147.4u
+let i_tap_na = 1e9*max(max(abs(i_on_4v), abs(i_off_0v)), max(abs(i_on_0v), abs(i_off_4v)))
 print i_tap_na
 .endc

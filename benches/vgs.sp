@@ -1,36 +1,49 @@
-* trugate_mux gate-drive bench: channel 0 switched on and off at 0, 2 and 4 V in
+* trugate_mux gate-drive bench: channel 0 turned on at 0, 2 and 4 V in, with OUT near IN and far from it
 .include mux_setup.spice
 .param vdd=1.8 vddh=8.0 vssh=-1.5 vref=3.0 ibias=1u
 
-* Tap 0 steps 0, 2, 4 V while channel 0 is off; the other taps sit at 2 V
-vt0 TS0 0 pwl(0 0 71u 0 71.1u 2 79u 2 79.1u 4)
+xmux TAP0 OUT VREF IBIAS CH_EN0 DAC0 DAC1 DAC2 DAC3 REP_EN CMP_EN CMP_OUT VDDH_SRC VDDH VSSH VDDL 0 trugate_one
+
+* Tap 0 behind 10 kohm, stepped only while channel 0 is off; OUT holds its level on the ADC capacitor
+vt0 TS0 0 pwl(0 0 86u 0 86.1u 4 112u 4 112.1u 0 116u 0 116.1u 2)
 rt0 TS0 TAP0 10k
-vt1 TS1 0 2
-rt1 TS1 TAP1 10k
-vt2 TS2 0 2
-rt2 TS2 TAP2 10k
-vt3 TS3 0 2
-rt3 TS3 TAP3 10k
 cadc OUT 0 5p
 
-* Channel 0 on for 5 us at each input, channel 1 between
-vs0 SEL0_SRC 0 pwl(0 0 69u 0 69.001u {vdd} 72u {vdd} 72.001u 0 77u 0 77.001u {vdd} 80u {vdd} 80.001u 0 85u 0 85.001u {vdd})
+* Channel 0 on at 65 us (0 V in, OUT 0 V), 87 us (4 V in, OUT 0 V), 109 us (4 V in, OUT 4 V),
+* 113 us (0 V in, OUT 4 V) and 117 us (2 V in, OUT 0 V); a select of channel 1, which is not placed,
+* turns it off between
+vs0 SEL0_SRC 0 pwl(0 0 85u 0 85.001u {vdd} 86u {vdd} 86.001u 0 107u 0 107.001u {vdd} 108u {vdd} 108.001u 0
++ 111u 0 111.001u {vdd} 112u {vdd} 112.001u 0 115u 0 115.001u {vdd} 116u {vdd} 116.001u 0 137u 0 137.001u {vdd})
 vs1 SEL1_SRC 0 0
 
 .control
-save CAL_DONE xmux.xch0.xswitch.g xmux.xch0.xswitch.s
-tran 2n 88u 0 5n
+save CAL_DONE DAC0 DAC1 DAC2 DAC3 xmux.xch0.xswitch.g xmux.xch0.xswitch.s
+tran 2n 138.5u 0 50n
 meas tran cal_done_us when v(cal_done)=0.8 rise=1
 let cal_end_us = cal_done_us*1e6
-print cal_end_us
+meas tran code_b0 find v(dac0) at=64u
+meas tran code_b1 find v(dac1) at=64u
+meas tran code_b2 find v(dac2) at=64u
+meas tran code_b3 find v(dac3) at=64u
+let code = (code_b0 gt 0.8) + 2*(code_b1 gt 0.8) + 4*(code_b2 gt 0.8) + 8*(code_b3 gt 0.8)
+print cal_end_us code
 let vgs = v(xmux.xch0.xswitch.g)-v(xmux.xch0.xswitch.s)
-* Settled at the end of each 5 us dwell, at 0, 2 and 4 V in
-meas tran vgs_0v find vgs at=69.4u
-meas tran vgs_2v find vgs at=77.4u
-meas tran vgs_4v find vgs at=85.4u
-let vgs_min_v = min(min(vgs_0v, vgs_2v), vgs_4v)
-* Peak over both edges at every input, from the first select on
-meas tran vgs_peak_v max vgs from=64u to=88u
-meas tran vgs_low_v min vgs from=64u to=88u
-print vgs_min_v vgs_0v vgs_2v vgs_4v vgs_low_v
+
+* Settled 20.4 us after each long turn-on, with the drift over the last 5 us
+meas tran vgs_0v_v find vgs at=85.4u
+meas tran vgs_0v_early find vgs at=80.4u
+meas tran vgs_4v_v find vgs at=107.4u
+meas tran vgs_4v_early find vgs at=102.4u
+meas tran vgs_2v_v find vgs at=137.4u
+meas tran vgs_2v_early find vgs at=132.4u
+let vgs_0v_drift_mv_us = (vgs_0v_v-vgs_0v_early)*1e3/5
+let vgs_4v_drift_mv_us = (vgs_4v_v-vgs_4v_early)*1e3/5
+let vgs_2v_drift_mv_us = (vgs_2v_v-vgs_2v_early)*1e3/5
+let vgs_min_v = min(min(vgs_0v_v, vgs_2v_v), vgs_4v_v)
+let vgs_spread_mv = (max(max(vgs_0v_v, vgs_2v_v), vgs_4v_v)-vgs_min_v)*1e3
+print vgs_0v_drift_mv_us vgs_4v_drift_mv_us vgs_2v_drift_mv_us vgs_min_v vgs_spread_mv
+
+* Peak and least over every edge from the first select on
+meas tran vgs_peak_v max vgs from=64u to=138.5u
+meas tran vgs_low_v min vgs from=64u to=138.5u
 .endc

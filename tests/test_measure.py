@@ -114,8 +114,9 @@ def test_figure_refuses_nan():
         measure.figure("x", None)
 
 
-def write_mux_case(path, settle_offset=0.0, overlap=False):
-    """A synthetic mux run that follows the deck's select sequence."""
+def write_mux_case(path, settle_offset=0.0, overlap=False, dips=(), columns_left_out=()):
+    """A synthetic mux run that follows the deck's select sequence. Each dip (start, volts) holds OUT at
+    volts for 100 ns from start."""
     time = np.arange(60e-6, 96e-6, 2e-9)
     edges = [(64.5e-6, 0), (67.5e-6, 1), (70.5e-6, 0), (73.5e-6, 2), (76.5e-6, 3), (79.5e-6, 1),
              (82.5e-6, 0), (83.5e-6, 1), (84.5e-6, 0)]
@@ -127,10 +128,14 @@ def write_mux_case(path, settle_offset=0.0, overlap=False):
         out[inside] = mux_post.TAPS[channel] + settle_offset
         start = edge + 0.5e-6 - (0.6e-6 if overlap and index == 2 else 0.0)
         gates[channel][(time >= start) & (time < stop)] = 3.0
+    for start, volts in dips:
+        out[(time >= start) & (time < start + 100e-9)] = volts
     currents = {"i(vih)": -0.1e-6, "i(vic0)": -0.2e-6, "i(vic1)": -0.1e-6, "i(vic2)": -0.1e-6, "i(vic3)": -0.1e-6}
     names = ["time", "OUT", *currents] + [f"xmux.xch{c}.xswitch.g-xmux.xch{c}.xswitch.s" for c in range(4)]
     columns = [time, out] + [np.full_like(time, value) for value in currents.values()] + [gates[c] for c in range(4)]
-    np.savetxt(path, np.column_stack(columns), header=" ".join(names), comments="")
+    kept = [index for index, name in enumerate(names) if name not in columns_left_out]
+    np.savetxt(path, np.column_stack([columns[index] for index in kept]), header=" ".join(names[index] for index in kept),
+               comments="")
 
 
 def figures(lines):
@@ -144,6 +149,8 @@ def test_mux_post_known_run(tmp_path):
     assert found["settle_error_mv"] == pytest.approx(0.0, abs=1e-6)
     assert found["bbm_gap_ns"] == pytest.approx(500.0, abs=3.0)
     assert found["idd_channel_ua"] == pytest.approx(0.2 + 0.1 / 4, rel=1e-6)
+    # Channel 1's tap is at 0 V from its select on, so OUT is at 0 V in its gaps
+    assert found["out_gap_min_v"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_mux_post_settling_miss_and_overlap(tmp_path):
@@ -152,3 +159,60 @@ def test_mux_post_settling_miss_and_overlap(tmp_path):
     assert found["channels_ok"] == 0
     assert found["settle_error_mv"] == pytest.approx(2.0, rel=1e-3)
     assert found["bbm_gap_ns"] < 0
+
+
+def test_gap_spans_run_between_the_edges():
+    time = np.linspace(0, 6e-6, 60001)
+    gates = {"a": ramp_gate(time, 0.1e-6, 1.0e-6), "b": ramp_gate(time, 1.5e-6, 3.0e-6), "c": ramp_gate(time, 2.8e-6, 5.0e-6)}
+    spans = sorted(measure.gap_spans(time, gates, start=0.5e-6), key=lambda span: span[1])
+    # b rises after a has fallen; c rises while b is still on, so its span runs from its rise to b's fall
+    assert [span[3] for span in spans] == ["b", "c"]
+    gap, first, second, _ = spans[0]
+    assert (first, second) == (pytest.approx(fall_at(1.0e-6), abs=1e-10), pytest.approx(rise_at(1.5e-6), abs=1e-10))
+    assert gap == pytest.approx(second - first)
+    gap, first, second, _ = spans[1]
+    assert (first, second) == (pytest.approx(rise_at(2.8e-6), abs=1e-10), pytest.approx(fall_at(3.0e-6), abs=1e-10))
+    assert gap == pytest.approx(first - second)
+
+
+def test_lowest_between_interpolates_the_ends():
+    time = np.linspace(0, 1.0, 11)
+    values = 1.0 - time
+    assert measure.lowest_between(time, values, 0.25, 0.55) == pytest.approx(0.45)
+    assert measure.lowest_between(time, values, 0.31, 0.33) == pytest.approx(0.67)
+    with pytest.raises(measure.MeasureError):
+        measure.lowest_between(time, values, 0.5, 1.5)
+
+
+def test_mux_post_lowest_out_in_a_gap(tmp_path):
+    # Gaps before channel 0 at 70.5 us and before channel 2 at 73.5 us, each about 500 ns long.
+    # Deeper dips lie just before a gap (old channel still on) and just after one (new channel on).
+    outside = [(70.35e-6, -0.6), (71.05e-6, -0.5)]
+    for first, second in ((-0.25, -0.1), (-0.1, -0.25)):
+        write_mux_case(tmp_path / "mux.txt", dips=[(70.7e-6, first), (73.7e-6, second), *outside])
+        found = figures(mux_post.measure(tmp_path / "mux.txt"))
+        assert found["out_gap_min_v"] == pytest.approx(-0.25, abs=1e-9)
+        assert found["bbm_gap_ns"] == pytest.approx(500.0, abs=3.0)
+
+
+def test_mux_post_refuses_a_run_without_gates(tmp_path):
+    write_mux_case(tmp_path / "mux.txt", columns_left_out=["xmux.xch2.xswitch.g-xmux.xch2.xswitch.s"])
+    with pytest.raises(measure.MeasureError):
+        mux_post.measure(tmp_path / "mux.txt")
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(measure.MeasureError):
+        mux_post.measure(tmp_path / "empty.txt")
+    with pytest.raises(measure.MeasureError):
+        mux_post.measure(CASES / "garbled.txt")
+
+
+def test_mux_post_needs_a_gap(tmp_path):
+    # Channel 0 alone is ever on, so no select follows another
+    time = np.arange(60e-6, 96e-6, 2e-9)
+    names = ["time", "OUT", "i(vih)", "i(vic0)", "i(vic1)", "i(vic2)", "i(vic3)"]
+    names += [f"xmux.xch{c}.xswitch.g-xmux.xch{c}.xswitch.s" for c in range(4)]
+    columns = [time, np.full_like(time, 4.0)] + [np.full_like(time, -0.1e-6)] * 5
+    columns += [ramp_gate(time, 65e-6, 99e-6)] + [np.full_like(time, -0.5)] * 3
+    np.savetxt(tmp_path / "mux.txt", np.column_stack(columns), header=" ".join(names), comments="")
+    with pytest.raises(measure.MeasureError):
+        mux_post.measure(tmp_path / "mux.txt")

@@ -133,3 +133,21 @@ def test_inline_reads_nested_includes(tmp_path):
     text = stress.inline(tmp_path / "deck.sp", read)
     assert "r1 a b 1k" in text and "r2 b c 1k" in text and ".include" not in text
     assert len(read) == 3
+
+
+def test_rated_instances_are_the_ip_tops():
+    body = ("xctrl clk en sel0 cmp_out vddl 0 trugate_ctrl_cosim\n"
+            "xmux tap0 tap1 out vref ibias en0 en1 vddh vssh vddl 0 trugate_two\n"
+            "xbuf a 0 0 vddl vddl b sky130_fd_sc_hd__buf_2\n")
+    assert [name for name, _, _ in stress.rated_instances(body)] == ["xmux"]
+    with pytest.raises(stress.StressError):
+        stress.rated_instances("xctrl clk en vddl 0 trugate_ctrl_cosim\n")
+
+
+def test_corner_params_are_stated_again():
+    header = ".include models.spice\n.temp -20\n.param vdd=1.98\n.param vddh=8.3\n.param vssh=-1.6\n"
+    assert stress.corner_params(header) == [".param vdd=1.98", ".param vddh=8.3", ".param vssh=-1.6"]
+    with pytest.raises(stress.StressError):
+        stress.corner_params(".include models.spice\n.param vddh=8.3\n")
+    with pytest.raises(stress.StressError):
+        stress.corner_params("")
