@@ -36,17 +36,17 @@ xmux TAP0 TAP1 TAP2 TAP3 OUT VREF IBIAS CH_EN0 CH_EN1 CH_EN2 CH_EN3 DAC0 DAC1 DA
 
 .control
 save xmux.xch0.xswitch.g xmux.xch0.xswitch.s xmux.xch1.xswitch.g xmux.xch1.xswitch.s
-+ xmux.xch2.xswitch.g xmux.xch2.xswitch.s xmux.xch3.xswitch.g xmux.xch3.xswitch.s xmux.grep
++ xmux.xch2.xswitch.g xmux.xch2.xswitch.s xmux.xch3.xswitch.g xmux.xch3.xswitch.s xmux.grep xmux.xrep.srep
 tran 10n 400u 0 200n
 let vgs0 = v(xmux.xch0.xswitch.g)-v(xmux.xch0.xswitch.s)
 let vgs1 = v(xmux.xch1.xswitch.g)-v(xmux.xch1.xswitch.s)
 let vgs2 = v(xmux.xch2.xswitch.g)-v(xmux.xch2.xswitch.s)
 let vgs3 = v(xmux.xch3.xswitch.g)-v(xmux.xch3.xswitch.s)
-let highest = max(max(vgs0, vgs1), max(max(vgs2, vgs3), v(xmux.grep)))
+let vrep = v(xmux.grep)-v(xmux.xrep.srep)
+let highest = max(max(vgs0, vgs1), max(max(vgs2, vgs3), vrep))
 meas tran vgs_max_v max highest from=0 to=400u
 meas tran vgs_max_vddl_last max highest from=0 to=200u
 meas tran vgs_max_vddl_first max highest from=250u to=400u
-let vrep = v(xmux.grep)
 linearize vgs0 vgs1 vgs2 vgs3 vrep
 set wr_singlescale
 set wr_vecnames

@@ -1,14 +1,16 @@
 * replica
 
-* The channel's leaves with the switch, the gate capacitor and both boost capacitors at one eighth
-* of their area. The mirrors and clamps are the channel's own, so the settled V_GS is the channel's.
+* A channel with its tap and its output on GND: the same leaves at the same sizes, so its settled V_GS
+* and its landing after each boost are the channel's. GREP is its gate and SREP its source.
 .subckt replica EN GREP PCAS NHOLD PHOLD VDDL VDDH VSSH GND
 xshift EN SH ON ON_N OFF_N OFF PCAS VDDL VDDH VSSH GND level_shifter
-xcore GND GND GREP GND SH VDDH GND switch_core wsw=8 nfsw=1 cgs=4.95
-xon GREP GND ON ON_N OFF_N SH NHOLD VDDH VSSH on_driver con=4.24
-xoff GREP GND OFF_N OFF ON PHOLD VDDH VSSH off_driver coff=4.24
+xcore GND GND GREP SREP SH VDDH GND switch_core wsw=64 nfsw=8
+xon GREP SREP ON ON_N OFF_N SH NHOLD VDDH VSSH GND on_driver con=9
+xoff GREP SREP OFF_N OFF ON PHOLD ON_N VDDH VSSH GND off_driver coff=6
 
-* Estimated wire loads
-cw_g GREP GND 5f
+* Estimated wire loads, as in analog_switch
+cw_g GREP GND 15f
+cw_s SREP GND 20f
+cw_pw SREP VDDH 80f
 cw_gw GREP VDDH 10f
 .ends replica

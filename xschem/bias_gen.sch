@@ -59,7 +59,7 @@ C {lab_pin.sym} 340 170 0 1 {name=l29 lab=VDDH}
 C {lab_pin.sym} 300 200 0 0 {name=l30 lab=P1}
 C {lab_pin.sym} 340 230 0 1 {name=l31 lab=P1}
 C {lab_pin.sym} 340 200 0 1 {name=l32 lab=VDDH}
-T {PCAS stack: five diodes, each in its own n-well} 380 150 0 0 0.2 0.2 {}
+T {PCAS stack: four diodes, each in its own n-well, so VDDH - PCAS stays under 5.5 V at ss_cold} 380 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 200 0 0 {name=M9 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 660 170 0 1 {name=l33 lab=P1}
 C {lab_pin.sym} 620 200 0 0 {name=l34 lab=P2}
@@ -74,16 +74,10 @@ C {lab_pin.sym} 980 200 0 1 {name=l40 lab=P2}
 T {PCAS stack} 1020 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 200 0 0 {name=M11 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1300 170 0 1 {name=l41 lab=P3}
-C {lab_pin.sym} 1260 200 0 0 {name=l42 lab=P4}
-C {lab_pin.sym} 1300 230 0 1 {name=l43 lab=P4}
+C {lab_pin.sym} 1260 200 0 0 {name=l42 lab=PCAS}
+C {lab_pin.sym} 1300 230 0 1 {name=l43 lab=PCAS}
 C {lab_pin.sym} 1300 200 0 1 {name=l44 lab=P3}
-T {PCAS stack} 1340 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 200 0 0 {name=M13 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1620 170 0 1 {name=l45 lab=P4}
-C {lab_pin.sym} 1580 200 0 0 {name=l46 lab=PCAS}
-C {lab_pin.sym} 1620 230 0 1 {name=l47 lab=PCAS}
-C {lab_pin.sym} 1620 200 0 1 {name=l48 lab=P4}
-T {Five drops: PCAS about VDDH - 3.8 V at tt} 1660 150 0 0 0.2 0.2 {}
+T {Four drops: PCAS about VDDH - 4.1 V at tt} 1340 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=M12 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l49 lab=PCAS}
 C {lab_pin.sym} -20 400 0 0 {name=l50 lab=IBIAS}

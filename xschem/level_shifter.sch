@@ -185,66 +185,64 @@ C {lab_pin.sym} 1120 1330 0 0 {name=l124 lab=boost_n}
 C {lab_pin.sym} 1080 1300 0 1 {name=l125 lab=boost}
 C {lab_pin.sym} 1120 1270 0 0 {name=l126 lab=VDDL}
 C {lab_pin.sym} 1120 1300 0 0 {name=l127 lab=VDDL}
-T {shunt delay} 0 1470 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1560 0 0 {name=MPC4 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1590 0 0 {name=l128 lab=shunt_delay}
-C {lab_pin.sym} -20 1560 0 1 {name=l129 lab=release_n}
-C {lab_pin.sym} 20 1530 0 0 {name=l130 lab=VDDL}
-C {lab_pin.sym} 20 1560 0 0 {name=l131 lab=VDDL}
-C {sky130_fd_pr/res_high_po.sym} 220 1560 0 0 {name=R4 W=0.35 L=462.8299 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 220 1530 0 0 {name=l132 lab=shunt_delay}
-C {lab_pin.sym} 220 1590 0 0 {name=l133 lab=shunt_res}
-C {lab_pin.sym} 200 1560 0 1 {name=l134 lab=GND}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 1560 0 0 {name=MNC4 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 460 1530 0 0 {name=l135 lab=shunt_res}
-C {lab_pin.sym} 420 1560 0 1 {name=l136 lab=release_n}
-C {lab_pin.sym} 460 1590 0 0 {name=l137 lab=GND}
-C {lab_pin.sym} 460 1560 0 0 {name=l138 lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 1560 0 0 {name=C4 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
-C {lab_pin.sym} 660 1530 0 0 {name=l139 lab=shunt_delay}
-C {lab_pin.sym} 660 1590 0 0 {name=l140 lab=GND}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 1560 0 0 {name=MN10 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 900 1530 0 0 {name=l141 lab=shunt_delay_n}
-C {lab_pin.sym} 860 1560 0 1 {name=l142 lab=shunt_delay}
-C {lab_pin.sym} 900 1590 0 0 {name=l143 lab=GND}
-C {lab_pin.sym} 900 1560 0 0 {name=l144 lab=GND}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 1560 0 0 {name=MP10 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1120 1590 0 0 {name=l145 lab=shunt_delay_n}
-C {lab_pin.sym} 1080 1560 0 1 {name=l146 lab=shunt_delay}
-C {lab_pin.sym} 1120 1530 0 0 {name=l147 lab=VDDL}
-C {lab_pin.sym} 1120 1560 0 0 {name=l148 lab=VDDL}
-T {R4 C4: about 100 ns} 1380 1520 0 0 0.2 0.2 {}
-T {shunt gate} 0 1730 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1820 0 0 {name=MN11A W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 1790 0 0 {name=l149 lab=unshunt}
-C {lab_pin.sym} -20 1820 0 1 {name=l150 lab=shunt_delay_n}
-C {lab_pin.sym} 20 1850 0 0 {name=l151 lab=shunt_stack}
-C {lab_pin.sym} 20 1820 0 0 {name=l152 lab=GND}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 1820 0 0 {name=MN11B W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 240 1790 0 0 {name=l153 lab=shunt_stack}
-C {lab_pin.sym} 200 1820 0 1 {name=l154 lab=en_n}
-C {lab_pin.sym} 240 1850 0 0 {name=l155 lab=GND}
-C {lab_pin.sym} 240 1820 0 0 {name=l156 lab=GND}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 1820 0 0 {name=MP11A W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 460 1850 0 0 {name=l157 lab=unshunt}
-C {lab_pin.sym} 420 1820 0 1 {name=l158 lab=shunt_delay_n}
-C {lab_pin.sym} 460 1790 0 0 {name=l159 lab=VDDL}
-C {lab_pin.sym} 460 1820 0 0 {name=l160 lab=VDDL}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 1820 0 0 {name=MP11B W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 680 1850 0 0 {name=l161 lab=unshunt}
-C {lab_pin.sym} 640 1820 0 1 {name=l162 lab=en_n}
-C {lab_pin.sym} 680 1790 0 0 {name=l163 lab=VDDL}
-C {lab_pin.sym} 680 1820 0 0 {name=l164 lab=VDDL}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 1820 0 0 {name=MN12 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 900 1790 0 0 {name=l165 lab=SH}
-C {lab_pin.sym} 860 1820 0 1 {name=l166 lab=unshunt}
-C {lab_pin.sym} 900 1850 0 0 {name=l167 lab=GND}
-C {lab_pin.sym} 900 1820 0 0 {name=l168 lab=GND}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 1820 0 0 {name=MP12 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1120 1850 0 0 {name=l169 lab=SH}
-C {lab_pin.sym} 1080 1820 0 1 {name=l170 lab=unshunt}
-C {lab_pin.sym} 1120 1790 0 0 {name=l171 lab=VDDL}
-C {lab_pin.sym} 1120 1820 0 0 {name=l172 lab=VDDL}
+T {shunt release} 0 1470 0 0 0.3 0.3 {}
+T {Taken from ON itself, so SH follows the shifted edge at every corner} 40 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1560 0 0 {name=MNS1 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 1 {name=l_MNS1_t lab=release_sh_n}
+C {lab_pin.sym} -20 1560 0 0 {name=l_MNS1_g lab=ON}
+C {lab_pin.sym} 20 1590 0 1 {name=l_MNS1_bt lab=GND}
+C {lab_pin.sym} 20 1560 0 1 {name=l_MNS1_b lab=GND}
+T {ON swings VSSH to VDDL, within this gate's rating} 260 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 1560 0 0 {name=MPS1 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 240 1530 0 1 {name=l_MPS1_t lab=VDDL}
+C {lab_pin.sym} 200 1560 0 0 {name=l_MPS1_g lab=ON}
+C {lab_pin.sym} 240 1590 0 1 {name=l_MPS1_bt lab=release_sh_n}
+C {lab_pin.sym} 240 1560 0 1 {name=l_MPS1_b lab=VDDL}
+T {With the two inverters, holds S about 5 ns after ON rises} 480 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 1560 0 0 {name=CS1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 440 1530 0 0 {name=l_CS1_t lab=release_sh_n}
+C {lab_pin.sym} 440 1590 0 0 {name=l_CS1_b lab=GND}
+T {Second inverter} 700 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 1560 0 0 {name=MNS2 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 680 1530 0 1 {name=l_MNS2_t lab=release_sh}
+C {lab_pin.sym} 640 1560 0 0 {name=l_MNS2_g lab=release_sh_n}
+C {lab_pin.sym} 680 1590 0 1 {name=l_MNS2_bt lab=GND}
+C {lab_pin.sym} 680 1560 0 1 {name=l_MNS2_b lab=GND}
+T {Second inverter} 920 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 1560 0 0 {name=MPS2 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 900 1530 0 1 {name=l_MPS2_t lab=VDDL}
+C {lab_pin.sym} 860 1560 0 0 {name=l_MPS2_g lab=release_sh_n}
+C {lab_pin.sym} 900 1590 0 1 {name=l_MPS2_bt lab=release_sh}
+C {lab_pin.sym} 900 1560 0 1 {name=l_MPS2_b lab=VDDL}
+T {shunt gate: SH rises with boost and falls after release_sh} 0 1730 0 0 0.3 0.3 {}
+T {NAND of boost and release_sh} 40 1770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1820 0 0 {name=MN12A W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 1 {name=l_MN12A_t lab=SH}
+C {lab_pin.sym} -20 1820 0 0 {name=l_MN12A_g lab=boost}
+C {lab_pin.sym} 20 1850 0 1 {name=l_MN12A_bt lab=sh_stack}
+C {lab_pin.sym} 20 1820 0 1 {name=l_MN12A_b lab=GND}
+T {NAND, lower device} 260 1770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 1820 0 0 {name=MN12B W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 240 1790 0 1 {name=l_MN12B_t lab=sh_stack}
+C {lab_pin.sym} 200 1820 0 0 {name=l_MN12B_g lab=release_sh}
+C {lab_pin.sym} 240 1850 0 1 {name=l_MN12B_bt lab=GND}
+C {lab_pin.sym} 240 1820 0 1 {name=l_MN12B_b lab=GND}
+T {Raises SH as boost falls, before OFF_N falls} 480 1770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 1820 0 0 {name=MP12A W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 460 1790 0 1 {name=l_MP12A_t lab=VDDL}
+C {lab_pin.sym} 420 1820 0 0 {name=l_MP12A_g lab=boost}
+C {lab_pin.sym} 460 1850 0 1 {name=l_MP12A_bt lab=SH}
+C {lab_pin.sym} 460 1820 0 1 {name=l_MP12A_b lab=VDDL}
+T {NAND, second pull-up} 700 1770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 1820 0 0 {name=MP12B W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 680 1790 0 1 {name=l_MP12B_t lab=VDDL}
+C {lab_pin.sym} 640 1820 0 0 {name=l_MP12B_g lab=release_sh}
+C {lab_pin.sym} 680 1850 0 1 {name=l_MP12B_bt lab=SH}
+C {lab_pin.sym} 680 1820 0 1 {name=l_MP12B_b lab=VDDL}
+T {Divides the gate kick on the stack node} 920 1770 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 1820 0 0 {name=CST model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {lab_pin.sym} 880 1790 0 0 {name=l_CST_t lab=sh_stack}
+C {lab_pin.sym} 880 1850 0 0 {name=l_CST_b lab=GND}
 T {down latch} 0 1990 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2080 0 0 {name=MPU1 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 2110 0 0 {name=l173 lab=set}

@@ -11,51 +11,111 @@ C {ipin.sym} -200 -200 0 0 {name=p3 lab=OFF_N}
 C {ipin.sym} -200 -180 0 0 {name=p4 lab=OFF}
 C {ipin.sym} -200 -160 0 0 {name=p5 lab=ON}
 C {ipin.sym} -200 -140 0 0 {name=p6 lab=PHOLD}
-C {iopin.sym} -200 -120 0 0 {name=p7 lab=VDDH}
-C {iopin.sym} -200 -100 0 0 {name=p8 lab=VSSH}
+C {ipin.sym} -200 -120 0 0 {name=p7 lab=ON_N}
+C {iopin.sym} -200 -100 0 0 {name=p8 lab=VDDH}
+C {iopin.sym} -200 -80 0 0 {name=p9 lab=VSSH}
+C {iopin.sym} -200 -60 0 0 {name=p10 lab=GND}
+T {Hold source, 1:1 with the PHOLD diode} 40 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDH}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PHOLD}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=BP}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDH}
-T {Hold source, 1:1 with the PHOLD diode of hold_dac} 60 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -30 0 1 {name=l_M1_t lab=VDDH}
+C {lab_pin.sym} -20 0 0 0 {name=l_M1_g lab=PHOLD}
+C {lab_pin.sym} 20 30 0 1 {name=l_M1_bt lab=BP}
+C {lab_pin.sym} 20 0 0 1 {name=l_M1_b lab=VDDH}
+T {C_off: 6 x 6 MIM, enough charge for t_off at ss_cold} 360 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 0 0 0 {name=C1 model=cap_mim_m3_1 W=coff L=coff MF=1 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=VDDH}
-C {lab_pin.sym} 320 30 0 0 {name=l6 lab=BP}
-T {C_off: 12 x 12 MIM, sized at ss_cold} 380 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 -30 0 0 {name=l_C1_t lab=VDDH}
+C {lab_pin.sym} 320 30 0 0 {name=l_C1_b lab=BP}
+T {Resets C_off while the channel is on} 680 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 640 0 0 0 {name=M2 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 1 {name=l7 lab=VDDH}
-C {lab_pin.sym} 620 0 0 0 {name=l8 lab=OFF}
-C {lab_pin.sym} 660 30 0 1 {name=l9 lab=BP}
-C {lab_pin.sym} 660 0 0 1 {name=l10 lab=VDDH}
-T {Resets C_off while the channel is on} 700 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 0 0 0 {name=M3 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 1 {name=l11 lab=BP}
-C {lab_pin.sym} 940 0 0 0 {name=l12 lab=OFF_N}
-C {lab_pin.sym} 980 30 0 1 {name=l13 lab=NG}
-C {lab_pin.sym} 980 0 0 1 {name=l14 lab=BP}
-T {M_off: body at B prime in its own n-well} 1020 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 660 -30 0 1 {name=l_M2_t lab=VDDH}
+C {lab_pin.sym} 620 0 0 0 {name=l_M2_g lab=OFF}
+C {lab_pin.sym} 660 30 0 1 {name=l_M2_bt lab=BP}
+C {lab_pin.sym} 660 0 0 1 {name=l_M2_b lab=VDDH}
+T {M_off: weak, so G falls slowly enough for the tap to follow} 1000 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 0 0 0 {name=M3 W=0.5 L=2 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 980 -30 0 1 {name=l_M3_t lab=BP}
+C {lab_pin.sym} 940 0 0 0 {name=l_M3_g lab=OFF_N}
+C {lab_pin.sym} 980 30 0 1 {name=l_M3_bt lab=NG}
+C {lab_pin.sym} 980 0 0 1 {name=l_M3_b lab=BP}
+T {Sink reference diode} 1320 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 0 0 0 {name=M4 W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 1 {name=l15 lab=NG}
-C {lab_pin.sym} 1260 0 0 0 {name=l16 lab=NG}
-C {lab_pin.sym} 1300 30 0 1 {name=l17 lab=VSSH}
-C {lab_pin.sym} 1300 0 0 1 {name=l18 lab=VSSH}
-T {Sink reference diode} 1340 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 -30 0 1 {name=l_M4_t lab=NG}
+C {lab_pin.sym} 1260 0 0 0 {name=l_M4_g lab=NG}
+C {lab_pin.sym} 1300 30 0 1 {name=l_M4_bt lab=VSSH}
+C {lab_pin.sym} 1300 0 0 1 {name=l_M4_b lab=VSSH}
+T {Sink, 1:4} 1640 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 0 0 0 {name=M5 W=8 L=2 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 1 {name=l19 lab=G}
-C {lab_pin.sym} 1580 0 0 0 {name=l20 lab=NG}
-C {lab_pin.sym} 1620 30 0 1 {name=l21 lab=VSSH}
-C {lab_pin.sym} 1620 0 0 1 {name=l22 lab=VSSH}
-T {Sink 1:4 on G. No cascode: G sits only 0.3 V above VSSH at ss_cold} 1660 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 -30 0 1 {name=l_M5_t lab=G}
+C {lab_pin.sym} 1580 0 0 0 {name=l_M5_g lab=NG}
+C {lab_pin.sym} 1620 30 0 1 {name=l_M5_bt lab=VSSH}
+C {lab_pin.sym} 1620 0 0 1 {name=l_M5_b lab=VSSH}
+T {Shuts the sink while the channel is on} 40 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=M6 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l23 lab=NG}
-C {lab_pin.sym} -20 200 0 0 {name=l24 lab=ON}
-C {lab_pin.sym} 20 230 0 1 {name=l25 lab=VSSH}
-C {lab_pin.sym} 20 200 0 1 {name=l26 lab=VSSH}
-T {Shuts the sink while ON is high} 60 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 200 0 0 {name=M7 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 340 170 0 1 {name=l27 lab=VDDH}
-C {lab_pin.sym} 300 200 0 0 {name=l28 lab=S}
-C {lab_pin.sym} 340 230 0 1 {name=l29 lab=G}
-C {lab_pin.sym} 340 200 0 1 {name=l30 lab=G}
-T {Off clamp: follower from VDDH, so V_G = V_S - V_off} 380 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 170 0 1 {name=l_M6_t lab=NG}
+C {lab_pin.sym} -20 200 0 0 {name=l_M6_g lab=ON}
+C {lab_pin.sym} 20 230 0 1 {name=l_M6_bt lab=VSSH}
+C {lab_pin.sym} 20 200 0 1 {name=l_M6_b lab=VSSH}
+T {Divides the gate edges of M3 and M6 on NG} 360 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 200 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 320 170 0 0 {name=l_C2_t lab=NG}
+C {lab_pin.sym} 320 230 0 0 {name=l_C2_b lab=VSSH}
+T {Off follower: holds G at S - V_off} 680 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 200 0 0 {name=M7 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 660 170 0 1 {name=l_M7_t lab=VDDH}
+C {lab_pin.sym} 620 200 0 0 {name=l_M7_g lab=S}
+C {lab_pin.sym} 660 230 0 1 {name=l_M7_bt lab=G}
+C {lab_pin.sym} 660 200 0 1 {name=l_M7_b lab=G}
+T {Keeper switch: sinks the gate's leakage while off, with no hold current} 1000 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 200 0 0 {name=M8 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 980 170 0 1 {name=l_M8_t lab=G}
+C {lab_pin.sym} 940 200 0 0 {name=l_M8_g lab=ON_N}
+C {lab_pin.sym} 980 230 0 1 {name=l_M8_bt lab=K1}
+C {lab_pin.sym} 980 200 0 1 {name=l_M8_b lab=VSSH}
+T {Keeper: eight long devices at 1.5 V, tens of nA} 1320 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 200 0 0 {name=M9 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1300 170 0 1 {name=l_M9_t lab=K1}
+C {lab_pin.sym} 1260 200 0 0 {name=l_M9_g lab=GND}
+C {lab_pin.sym} 1300 230 0 1 {name=l_M9_bt lab=K2}
+C {lab_pin.sym} 1300 200 0 1 {name=l_M9_b lab=VSSH}
+T {Keeper} 1640 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 200 0 0 {name=M10 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 170 0 1 {name=l_M10_t lab=K2}
+C {lab_pin.sym} 1580 200 0 0 {name=l_M10_g lab=GND}
+C {lab_pin.sym} 1620 230 0 1 {name=l_M10_bt lab=K3}
+C {lab_pin.sym} 1620 200 0 1 {name=l_M10_b lab=VSSH}
+T {Keeper} 40 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=M11 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l_M11_t lab=K3}
+C {lab_pin.sym} -20 400 0 0 {name=l_M11_g lab=GND}
+C {lab_pin.sym} 20 430 0 1 {name=l_M11_bt lab=K4}
+C {lab_pin.sym} 20 400 0 1 {name=l_M11_b lab=VSSH}
+T {Keeper} 360 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 400 0 0 {name=M12 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 340 370 0 1 {name=l_M12_t lab=K4}
+C {lab_pin.sym} 300 400 0 0 {name=l_M12_g lab=GND}
+C {lab_pin.sym} 340 430 0 1 {name=l_M12_bt lab=K5}
+C {lab_pin.sym} 340 400 0 1 {name=l_M12_b lab=VSSH}
+T {Keeper} 680 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 400 0 0 {name=M13 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 660 370 0 1 {name=l_M13_t lab=K5}
+C {lab_pin.sym} 620 400 0 0 {name=l_M13_g lab=GND}
+C {lab_pin.sym} 660 430 0 1 {name=l_M13_bt lab=K6}
+C {lab_pin.sym} 660 400 0 1 {name=l_M13_b lab=VSSH}
+T {Keeper} 1000 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 400 0 0 {name=M14 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 980 370 0 1 {name=l_M14_t lab=K6}
+C {lab_pin.sym} 940 400 0 0 {name=l_M14_g lab=GND}
+C {lab_pin.sym} 980 430 0 1 {name=l_M14_bt lab=K7}
+C {lab_pin.sym} 980 400 0 1 {name=l_M14_b lab=VSSH}
+T {Keeper} 1320 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 400 0 0 {name=M15 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1300 370 0 1 {name=l_M15_t lab=K7}
+C {lab_pin.sym} 1260 400 0 0 {name=l_M15_g lab=GND}
+C {lab_pin.sym} 1300 430 0 1 {name=l_M15_bt lab=K8}
+C {lab_pin.sym} 1300 400 0 1 {name=l_M15_b lab=VSSH}
+T {Keeper} 1640 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 400 0 0 {name=M16 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 370 0 1 {name=l_M16_t lab=K8}
+C {lab_pin.sym} 1580 400 0 0 {name=l_M16_g lab=GND}
+C {lab_pin.sym} 1620 430 0 1 {name=l_M16_bt lab=VSSH}
+C {lab_pin.sym} 1620 400 0 1 {name=l_M16_b lab=VSSH}

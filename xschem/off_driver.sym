@@ -2,12 +2,12 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname coff=@coff"
-template="name=x1 coff=12"
+template="name=x1 coff=6"
 }
 V {}
 S {}
 E {}
-B 4 -60 -10 60 170 {}
+B 4 -60 -10 60 230 {}
 T {@symname} -50 -30 0 0 0.3 0.3 {}
 T {@name} -50 -50 0 0 0.2 0.2 {}
 L 4 -80 10 -60 10 {}
@@ -29,8 +29,14 @@ L 4 -80 110 -60 110 {}
 B 5 -82.5 107.5 -77.5 112.5 {name=PHOLD dir=in}
 T {PHOLD} -55 104 0 0 0.2 0.2 {}
 L 4 -80 130 -60 130 {}
-B 5 -82.5 127.5 -77.5 132.5 {name=VDDH dir=inout}
-T {VDDH} -55 124 0 0 0.2 0.2 {}
+B 5 -82.5 127.5 -77.5 132.5 {name=ON_N dir=in}
+T {ON_N} -55 124 0 0 0.2 0.2 {}
 L 4 -80 150 -60 150 {}
-B 5 -82.5 147.5 -77.5 152.5 {name=VSSH dir=inout}
-T {VSSH} -55 144 0 0 0.2 0.2 {}
+B 5 -82.5 147.5 -77.5 152.5 {name=VDDH dir=inout}
+T {VDDH} -55 144 0 0 0.2 0.2 {}
+L 4 -80 170 -60 170 {}
+B 5 -82.5 167.5 -77.5 172.5 {name=VSSH dir=inout}
+T {VSSH} -55 164 0 0 0.2 0.2 {}
+L 4 -80 190 -60 190 {}
+B 5 -82.5 187.5 -77.5 192.5 {name=GND dir=inout}
+T {GND} -55 184 0 0 0.2 0.2 {}

@@ -2,12 +2,12 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname con=@con"
-template="name=x1 con=12"
+template="name=x1 con=9"
 }
 V {}
 S {}
 E {}
-B 4 -60 -10 60 190 {}
+B 4 -60 -10 60 230 {}
 T {@symname} -50 -30 0 0 0.3 0.3 {}
 T {@name} -50 -50 0 0 0.2 0.2 {}
 L 4 -80 10 -60 10 {}
@@ -37,3 +37,6 @@ T {VDDH} -55 144 0 0 0.2 0.2 {}
 L 4 -80 170 -60 170 {}
 B 5 -82.5 167.5 -77.5 172.5 {name=VSSH dir=inout}
 T {VSSH} -55 164 0 0 0.2 0.2 {}
+L 4 -80 190 -60 190 {}
+B 5 -82.5 187.5 -77.5 192.5 {name=GND dir=inout}
+T {GND} -55 184 0 0 0.2 0.2 {}

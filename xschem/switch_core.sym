@@ -1,13 +1,13 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname wsw=@wsw nfsw=@nfsw cgs=@cgs"
-template="name=x1 wsw=64 nfsw=8 cgs=14"
+format="@name @pinlist @symname wsw=@wsw nfsw=@nfsw"
+template="name=x1 wsw=64 nfsw=8"
 }
 V {}
 S {}
 E {}
-B 4 -60 -10 60 150 {}
+B 4 -60 -10 60 170 {}
 T {@symname} -50 -30 0 0 0.3 0.3 {}
 T {@name} -50 -50 0 0 0.2 0.2 {}
 L 4 -80 10 -60 10 {}
