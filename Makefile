@@ -46,7 +46,7 @@ mux: all
 	signoff sim signoff/trugate_mux.toml mux --corner tt
 
 # Tests of the measurement scripts, then every sign-off configuration
-check: all
+check: all layout
 	python -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 

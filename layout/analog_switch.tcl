@@ -121,7 +121,9 @@ proc column_vias {name j y1 y2} {
 # Kit MIM capacitor of w x l with its top plate centred at x y. A trunk on metal 4 at y reaches the
 # top plate from the left. Magic keeps unrelated metal 3 1.34 um from the top plate and counts a
 # branch leaving the bottom plate as unrelated, so that branch leaves from a tab beyond the plate's
-# right side, at its top or bottom corner (side up or down). Returns the plate's box.
+# right side, at its top or bottom corner (side up or down). A branch of the bottom plate's own net
+# that passed beside the plate would leave a slot that Magic's met3.3c refuses, so such branches
+# keep clear of the plate too, except at the tab. Returns the plate's box.
 proc mim {name w l x y top bottom side} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
     box values 0 0 0 0
@@ -136,7 +138,8 @@ proc mim {name w l x y top bottom side} {
     paint_box metal3 $right [expr {$tab - 0.5}] [expr {$right + 1.0}] [expr {$tab + 0.5}]
     pin $bottom m3 [expr {$right + 0.5}] [expr {$right + 0.5}] $tab
     set plate [list [expr {$x - $w / 2.0 - 0.2}] $low [expr {$right + 1.0}] $high]
-    lappend ::keepout [list m3 $bottom {*}$plate] [list m4 $top {*}$plate]
+    lappend ::keepout [list m3 $bottom {*}$plate] [list m4 $top {*}$plate] \
+        [list own $bottom {*}[lreplace $plate 2 2 $right] [expr {$right + 0.5}]]
     return $plate
 }
 
@@ -186,9 +189,10 @@ proc deep_well {x1 y1 x2 y2} {
 #   own       an n-well of its own in the substrate, n-tap ring at body
 #   sub       the substrate, p-tap ring at GND
 # Each device is {name model w l nf gates columns}: gates names the net of each finger (one name
-# serves all), columns the net of each contact column. Magic finds an isolated p-well only around
-# diffusion, so the row's ends stay within 0.9 um of its ring and its devices within 0.6 um of each
-# other. x y is the well's lower left corner, and the well's box is returned.
+# serves all), columns the net of each contact column, where "-" marks an inner node of a series
+# stack that needs no wire. Magic finds an isolated p-well only around diffusion, so the row's ends
+# stay within 0.9 um of its ring and its devices within 0.6 um of each other. x y is the well's
+# lower left corner, and the well's box is returned.
 proc row {x y kind body devices} {
     set grow [expr {$kind eq "own" ? 0.35 : 0.15}]
     set x0 [expr {$x + $grow}]
@@ -199,7 +203,7 @@ proc row {x y kind body devices} {
         lassign $device name model w l nf gates columns
         if {[llength $gates] == 1} { set gates [lrepeat $nf $gates] }
         foreach net $gates { if {$net ni $gate_nets} { lappend gate_nets $net } }
-        foreach net $columns { if {$net ni $column_nets} { lappend column_nets $net } }
+        foreach net $columns { if {$net ni [list {*}$column_nets -]} { lappend column_nets $net } }
     }
 
     # Lay the lower channel, then the devices on one baseline
@@ -248,6 +252,7 @@ proc row {x y kind body devices} {
         }
         for {set j 0} {$j <= $nf} {incr j} {
             set net [lindex $columns $j]
+            if {$net eq "-"} continue
             set cx [column $name $j]
             set ty [dict get $track sd,$net]
             wire metal1 0.23 $cx [edge_y $name bottom] $cx $ty
@@ -283,9 +288,11 @@ proc row {x y kind body devices} {
     return $well
 }
 
-# Clamp diode: a thin diode-connected transistor alone in its isolated p-well, body at its source
-proc diode {name x y w l anode cathode} {
-    row $x $y thinhole $cathode [list [list $name nfet_01v8_lvt $w $l 1 $anode [list $anode $cathode]]]
+# Clamp diode: a thin diode-connected transistor alone in its isolated p-well, body at its source,
+# of one finger or of two that share the anode
+proc diode {x y name w l anode cathode {nf 1}} {
+    set columns [expr {$nf == 1 ? [list $anode $cathode] : [list $cathode $anode $cathode]}]
+    row $x $y thinhole $cathode [list [list $name nfet_01v8_lvt $w $l $nf $anode $columns]]
 }
 
 # Routing
@@ -311,9 +318,11 @@ proc branch_free {net x low high} {
             && $blow < $high + 0.7 && $bhigh > $low - 0.7} { return 0 }
     }
     foreach one $::keepout {
-        lassign $one layer other x1 y1 x2 y2
+        lassign $one layer other x1 y1 x2 y2 tab
         if {$layer eq "m3" && $other ne $net && $x > $x1 - 1.4 && $x < $x2 + 1.4
             && $high > $y1 - 1.4 && $low < $y2 + 1.4} { return 0 }
+        if {$layer eq "own" && $other eq $net && abs($x - $tab) > 1e-6 && $x > $x1 - 0.8
+            && $x < $x2 + 0.8 && $high > $y1 - 0.8 && $low < $y2 + 0.8} { return 0 }
     }
     return 1
 }
@@ -359,8 +368,8 @@ proc branch_places {net y} {
     return $places
 }
 
-# Route a net. Its trunk lies at the height of a metal 4 pin, or else as near the pins' middle
-# (or the height asked for) as is free. Returns the trunk's left end.
+# Plan a net. Its trunk lies at the height of a metal 4 pin, or else as near the pins' middle (or
+# the height asked for) as is free. Returns the trunk's height and the branches, or {} if no room.
 proc route {net {near ""}} {
     set ys {}
     set xs {}
@@ -382,29 +391,36 @@ proc route {net {near ""}} {
         set saved $::branches
         set places [branch_places $net $y]
         if {$places eq {}} { set ::branches $saved; continue }
-
-        # Draw the branches, each at least 0.6 um long, then the trunk
-        set xs {}
-        foreach place $places {
-            lassign $place x py layer from
-            lappend xs $x
-            if {$layer eq "m4"} continue
-            if {$layer eq "m1"} {
-                stack [expr {$x - 0.5}] $py m1 m2
-                wire metal2 0.32 [expr {$x - 0.5}] $py $x $py
-            }
-            if {$layer eq "m2"} { wire metal2 0.37 $from $py $x $py }
-            if {$layer in {m1 m2}} { stack $x $py m2 m3 }
-            wire metal3 0.38 $x $py $x [expr {$y >= $py ? max($y, $py + 0.6) : min($y, $py - 0.6)}]
-            stack $x $y m3 m4
-        }
+        set xs [lmap place $places { lindex $place 0 }]
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x1 + 0.8)}]
-        wire metal4 0.4 $x1 $y $x2 $y
         lappend ::trunks [list $net $y $x1 $x2]
-        return [list $x1 $y]
+        return [list $y $places]
     }
-    error "no room for the trunk of $net near $middle; the last pin without room: [expr {[info exists ::blocked] ? $::blocked : {none}}]"
+    return {}
+}
+
+# Draw a planned net: the branches, each at least 0.6 um long, then the trunk. Returns the
+# trunk's left end.
+proc draw_route {y places} {
+    set xs {}
+    foreach place $places {
+        lassign $place x py layer from
+        lappend xs $x
+        if {$layer eq "m4"} continue
+        if {$layer eq "m1"} {
+            stack [expr {$x - 0.5}] $py m1 m2
+            wire metal2 0.32 [expr {$x - 0.5}] $py $x $py
+        }
+        if {$layer eq "m2"} { wire metal2 0.37 $from $py $x $py }
+        if {$layer in {m1 m2}} { stack $x $py m2 m3 }
+        wire metal3 0.38 $x $py $x [expr {$y >= $py ? max($y, $py + 0.6) : min($y, $py - 0.6)}]
+        stack $x $y m3 m4
+    }
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x1 + 0.8)}]
+    wire metal4 0.4 $x1 $y $x2 $y
+    return [list $x1 $y]
 }
 
 # Switch pair
@@ -453,124 +469,186 @@ proc switch_pair {x y} {
 
 # Floor plan
 
-# Place the drivers' deep n-well in two columns of rows, built upwards 1 um apart and sideways 2 um apart
-set left 4.3
-set right 45.0
+# Wells go on shelves: each is placed 2 um right of the last, and a shelf starts 1 um above the
+# tallest well below it
+set shelf_top 3.3
+set far 0.0
 
-# Left column: the hold clamp's diodes, the off-driver's VSSH row and the on-driver's mirror
-set y $left
+proc shelf {x} {
+    set ::cursor [list $x [expr {$::shelf_top + 1.0}]]
+}
+
+proc put {command args} {
+    lassign $::cursor x y
+    set box [$command $x $y {*}$args]
+    set ::cursor [list [expr {[lindex $box 2] + 2.0}] $y]
+    set ::shelf_top [expr {max($::shelf_top, [lindex $box 3])}]
+    set ::far [expr {max($::far, [lindex $box 2])}]
+    return $box
+}
+
+# Place the clamps' diodes, the small wells at B, DC, DFC and G, and the keeper's stack of eight
+# long devices in four rows
+set left 4.3
+shelf $left
 foreach name {xon_m7 xon_m8 xon_m9} anode {T N1 N2} cathode {N1 N2 N3} {
-    set box [diode $name $left $y 0.42 20 $anode $cathode]
-    set y [expr {[lindex $box 3] + 1.0}]
+    put diode $name 0.42 20 $anode $cathode
+}
+foreach body {B DC DFC G} members {
+    {{xon_m4 nfet_g5v0d10v5 2 0.5 2 ON {PG B PC}}}
+    {{xon_m30 nfet_g5v0d10v5 1 1 1 D {D DC}}}
+    {{xon_m38 nfet_g5v0d10v5 1 1 1 DF {DF DFC}}}
+    {{xoff_m7 nfet_g5v0d10v5 2 0.5 1 S {VDDH G}}}
+} {
+    put row hole $body $members
+}
+
+shelf $left
+foreach name {xon_mt1 xon_mt2 xon_mt3} anode {T P1 P2} cathode {P1 P2 P3} {
+    put diode $name 0.63 10 $anode $cathode
+}
+put row hole VSSH {
+    {xoff_m8 nfet_g5v0d10v5 0.42 1 1 ON_N {G K1}}
+    {xoff_m9 nfet_g5v0d10v5 0.42 20 2 GND {K1 - K3}}
+}
+
+shelf $left
+put row hole VSSH {{xoff_m11 nfet_g5v0d10v5 0.42 20 2 GND {K3 - K5}}}
+put row hole VSSH {{xoff_m13 nfet_g5v0d10v5 0.42 20 2 GND {K5 - K7}}}
+
+shelf $left
+put row hole VSSH {{xoff_m15 nfet_g5v0d10v5 0.42 20 2 GND {K7 - VSSH}}}
+foreach n {14 15 16 17} anode {T F1 F2 F3} cathode {F1 F2 F3 F4} {
+    put diode xon_m$n 4 1 $anode $cathode 2
+}
+put row hole VSSH {
+    {xon_m31 nfet_g5v0d10v5 1 1 2 {DC DFC} {DC VSSH DFC}}
+    {xon_m44 nfet_g5v0d10v5 0.42 1 2 {ON_N D} {D VSSH DN}}
+    {xon_m45 nfet_g5v0d10v5 0.42 1 2 {ON_N DF} {DF VSSH DFN}}
+    {xon_m34 nfet_g5v0d10v5 1 0.5 2 {DN DFN} {DD VSSH DDF}}
+}
+
+# The on-driver's mirror is one diffusion of 1 um fingers in pairs that share a drain: M1 (PG) in
+# the middle, the copies M28 (X28) and M36 (X36) either side of it, four pairs of M2 (X2) beyond
+# each, and a dummy finger at each end
+shelf $left
+set drains {X2 X2 X2 X2 X28 PG X36 X2 X2 X2 X2}
+set columns {VDDH VDDH}
+foreach drain $drains { lappend columns $drain VDDH }
+lappend columns VDDH
+put row nwell VDDH [list [list xon_mirror pfet_g5v0d10v5 1 2 24 \
+    [list VDDH {*}[lrepeat 22 PG] VDDH] $columns]]
+put row hole VSSH {
+    {xon_m5 nfet_g5v0d10v5 1 0.5 2 {ON_N DD} {B VSSH PB}}
+    {xon_m12 nfet_g5v0d10v5 1 0.5 2 SH {N3 S F4}}
+    {xon_mt6 nfet_g5v0d10v5 0.42 2 1 SH {P3 S}}
+    {xon_mt7 nfet_g5v0d10v5 4 0.5 2 ON_N {PB GND FB}}
+    {xon_m21 nfet_g5v0d10v5 4 1 3 DDF {FB VSSH FB VSSH}}
+}
+
+shelf $left
+put row nwell VDDH {
+    {xon_m2c pfet_g5v0d10v5 2 1 8 PC {X2 G X2 G X2 G X2 G X2}}
+    {xon_m28c pfet_g5v0d10v5 2 1 1 PC {X28 D}}
+    {xon_m36c pfet_g5v0d10v5 2 1 1 PC {X36 DF}}
+    {xon_mpc pfet_g5v0d10v5 0.42 20 1 PC {VDDH PC}}
+    {xon_m46 pfet_g5v0d10v5 2 0.5 2 {PY PC} {VDDH PY PC}}
+}
+put row hole VSSH {
+    {xon_m29 nfet_g5v0d10v5 2 4 6 NHOLD {VSSH D VSSH DF VSSH DF VSSH}}
+    {xon_m6 nfet_g5v0d10v5 1 4 1 NHOLD {B VSSH}}
 }
 
 # The off-driver's mirror is M4 (NG) in the middle drain column, with M5 (G) two columns either
 # side and a dummy finger at each end
-set box [row $left $y hole VSSH {
+shelf $left
+put row hole VSSH {
     {xoff_m45 nfet_g5v0d10v5 1 2 12 {VSSH NG NG NG NG NG NG NG NG NG NG VSSH}
         {VSSH VSSH G VSSH G VSSH NG VSSH G VSSH G VSSH VSSH}}
     {xoff_m6 nfet_g5v0d10v5 1 0.5 1 ON {NG VSSH}}
-}]
-set y [expr {[lindex $box 3] + 1.0}]
-
-# The on-driver's mirror takes four rows of three drain columns. M1 (PG) and M28 (D) each take
-# two columns and M2 (G) the rest, all about one centre, with a dummy finger at each end.
-foreach r {0 1 2 3} drains {{G PG G} {G D G} {G D G} {G PG G}} {
-    lassign $drains a b c
-    set box [row $left $y nwell VDDH [list [list xon_mirror$r pfet_g5v0d10v5 0.5 4 8 \
-        {VDDH PG PG PG PG PG PG VDDH} [list VDDH VDDH $a VDDH $b VDDH $c VDDH VDDH]]]]
-    set y [expr {[lindex $box 3] + 1.0}]
 }
-set top $y
-
-# Right column: the fast clamp's diodes, the on-driver's VSSH row, the VDDH row and three small wells
-set x $right
-foreach n {1 2 3 4 5 6} anode {T F1 F2 F3 F4 F5} {
-    set box [diode xon_m[expr {13 + $n}] $x $left 4 1 $anode F$n]
-    set x [expr {[lindex $box 2] + 2.0}]
-}
-set far $x
-set y [expr {[lindex $box 3] + 1.0}]
-set box [row $right $y hole VSSH {
-    {xon_m5 nfet_g5v0d10v5 1 0.5 1 ON_N {B VSSH}}
-    {xon_m6 nfet_g5v0d10v5 1 4 1 NHOLD {B VSSH}}
-    {xon_m29 nfet_g5v0d10v5 4 4 2 NHOLD {D VSSH D}}
-    {xon_m31 nfet_g5v0d10v5 1 1 1 DC {DC VSSH}}
-    {xon_m12 nfet_g5v0d10v5 1 0.5 2 SH {N3 S F6}}
-    {xon_m21 nfet_g5v0d10v5 4 0.5 1 D {FB VSSH}}
-}]
-set y [expr {[lindex $box 3] + 1.0}]
-set box [row $right $y nwell VDDH {
+put row nwell VDDH {
     {xon_m3 pfet_g5v0d10v5 1 0.5 1 OFF_N {PG VDDH}}
     {xon_m11 pfet_g5v0d10v5 4 0.5 1 S {T G}}
     {xoff_m1 pfet_g5v0d10v5 1 4 1 PHOLD {BP VDDH}}
     {xoff_m2 pfet_g5v0d10v5 1 0.5 1 OFF {BP VDDH}}
-}]
-set x [expr {[lindex $box 2] + 2.0}]
-set top [expr {max($top, [lindex $box 3] + 1.0)}]
-foreach body {B DC G} members {
-    {{xon_m4 nfet_g5v0d10v5 2 0.5 1 ON {PG B}}}
-    {{xon_m30 nfet_g5v0d10v5 1 1 1 D {D DC}}}
-    {{xoff_m7 nfet_g5v0d10v5 2 0.5 1 S {VDDH G}}}
-} {
-    set box [row $x $y hole $body $members]
-    set x [expr {[lindex $box 2] + 2.0}]
-    set top [expr {max($top, [lindex $box 3] + 1.0)}]
 }
-set far [expr {max($far, $x)}]
-deep_well 3.0 3.0 [expr {$far + 0.3}] [expr {$top + 0.3}]
-set driver_top [expr {$top + 0.3}]
-set driver_right [expr {$far + 0.3}]
 
-# Place the shunt and the PMOS in their own n-wells above, 4.5 um clear of both deep n-wells
-set y [expr {$driver_top + 4.5}]
-set x 4.0
-set box [row $x $y sub GND {{xm3 nfet_g5v0d10v5 0.42 8 1 SH {S GND}}}]
-set x [expr {[lindex $box 2] + 2.0}]
-set band_top [lindex $box 3]
-foreach body {N3 F6 BP} device {
+# Draw the drivers' deep n-well, 1.3 um beyond its wells
+set driver_right [expr {$far + 1.3}]
+set driver_top [expr {$shelf_top + 1.3}]
+deep_well 3.0 3.0 $driver_right $driver_top
+
+# Place the shunt and the PMOS in their own n-wells above, 4.5 um clear of the deep n-well, with
+# the switch pair at their right
+set shelf_top [expr {$driver_top + 3.5}]
+shelf 4.0
+put row sub GND {{xm3 nfet_g5v0d10v5 4 0.5 4 SH {GND S GND S GND}}}
+put row own GND {
+    {xon_m33 pfet_g5v0d10v5 1 0.5 1 D {DN GND}}
+    {xon_m35 pfet_g5v0d10v5 2 0.5 1 DN {DD GND}}
+    {xon_m41 pfet_g5v0d10v5 1 0.5 1 DF {DFN GND}}
+    {xon_m43 pfet_g5v0d10v5 2 0.5 1 DFN {DDF GND}}
+}
+foreach body {N3 F4 P3 BP} device {
     {xon_m10 pfet_g5v0d10v5 2 1 1 S {VSSH N3}}
-    {xon_m20 pfet_g5v0d10v5 4 0.5 2 S {FB F6 FB}}
-    {xoff_m3 pfet_g5v0d10v5 4 0.5 1 OFF_N {NG BP}}
+    {xon_m20 pfet_g5v0d10v5 4 0.5 4 S {FB F4 FB F4 FB}}
+    {xon_mt4 pfet_g5v0d10v5 3 1 2 S {PB P3 PB}}
+    {xoff_m3 pfet_g5v0d10v5 0.5 2 1 OFF_N {NG BP}}
 } {
-    set box [row $x $y own $body [list $device]]
-    set x [expr {[lindex $box 2] + 2.0}]
-    set band_top [expr {max($band_top, [lindex $box 3])}]
+    set box [put row own $body [list $device]]
 }
+set switch_box [switch_pair [expr {[lindex $box 2] + 4.5 + 9.0}] [expr {$driver_top + 6.3 + 6.5}]]
+set top [expr {max($shelf_top, [lindex $switch_box 3])}]
 
-# Place the switch pair on top
-set switch_box [switch_pair 14.0 [expr {max($band_top + 4.5, $driver_top + 6.3) + 6.5}]]
-
-# Stack the MIM capacitors at the right. The trunks of the top plates arrive from the left; the
-# bottom plates' branches leave downwards from C_on and C_off and upwards from the switch's.
-set x [expr {$driver_right + 10.0}]
-set y 10.0
-set plates {}
+# Stack the MIM capacitors at the right, each with its bottom plate's right edge the given step
+# right of the stack's. The trunks of the top plates arrive from the left. A bottom plate's branch
+# leaves its tab downwards (VSSH, BP) or upwards (S) and must pass no other plate, so the plates at
+# VSSH step right as they go up and those at S step left.
+set stack_right [expr {max($driver_right, [lindex $switch_box 2]) + 19.0}]
+set y 8.0
+set plates [dict create]
 set mim_right 0.0
-foreach {name side top bottom way} {xon_c1 12 B VSSH down xoff_c1 12 VDDH BP down xsw_c1 14 G S up} {
+foreach {name side top_net bottom_net way step} {
+    xon_c1 9 B VSSH down 0  xoff_c2 4 NG VSSH down 3  xon_c2 3 FB VSSH down 6
+    xoff_c1 6 VDDH BP down 0  xon_c3 4 F4 S up 3  xon_c4 3 P3 S up 0
+} {
     set y [expr {$y + $side / 2.0}]
-    set box [mim $name $side $side $x $y $top $bottom $way]
-    lappend plates [lindex $box 1] [lindex $box 3]
+    set x [expr {$stack_right + $step - 1.66 - $side / 2.0}]
+    set box [mim $name $side $side $x $y $top_net $bottom_net $way]
+    dict set plates $name $box
     set mim_right [expr {max($mim_right, [lindex $box 2])}]
-    set y [expr {$y + $side / 2.0 + 8.0}]
+    set y [expr {$y + $side / 2.0 + 6.0}]
 }
-lassign $plates on_low on_high off_low off_high sw_low sw_high
+set mim_top [expr {$y - 6.0}]
 
 # Ring the whole block with a substrate tap at GND
-set outer [list 0.0 0.0 [expr {$mim_right + 2.0}] [expr {max([lindex $switch_box 3], $sw_high + 3.0) + 2.0}]]
+set outer [list 0.0 0.0 [expr {$mim_right + 2.0}] [expr {max($top, $mim_top) + 2.5}]]
 ring {*}$outer p
 pin GND m1 2.0 [expr {[lindex $outer 2] - 2.0}] 0.205
 
 # Route the nets of the MIM capacitors first, since their trunks have a fixed height or side,
-# then every other net
-set routed [dict create]
-foreach {net near} [list G "" B "" VDDH "" S [expr {$sw_high + 2.0}] VSSH [expr {$on_low - 2.0}] \
-                        BP [expr {($on_high + $off_low) / 2.0}]] {
-    dict set routed $net [route $net $near]
+# then every other net. A net that finds no room is moved to the front, and the plan starts again.
+set near [dict create VSSH [expr {[lindex [dict get $plates xon_c1] 1] - 2.0}] \
+    S [expr {[lindex [dict get $plates xon_c4] 3] + 2.0}] \
+    BP [expr {[lindex [dict get $plates xoff_c1] 1] - 2.0}]]
+set order {B NG FB VDDH F4 P3 VSSH S BP}
+foreach net [dict keys $pins] { if {$net ni $order} { lappend order $net } }
+for {set attempt 1} {1} {incr attempt} {
+    set branches {}
+    set trunks {}
+    set plans [dict create]
+    foreach net $order {
+        set plan [route $net [expr {[dict exists $near $net] ? [dict get $near $net] : ""}]]
+        if {$plan eq {}} break
+        dict set plans $net $plan
+    }
+    if {[dict size $plans] == [llength $order]} break
+    if {$attempt == 20} { error "no room for the trunk of $net; the last pin without room: $blocked" }
+    puts "routing: no room for $net, which goes first"
+    set order [list $net {*}[lsearch -all -inline -not -exact $order $net]]
 }
-foreach net [dict keys $pins] {
-    if {![dict exists $routed $net]} { dict set routed $net [route $net] }
-}
+set routed [dict map {net plan} $plans { draw_route {*}$plan }]
 
 # Label the ports and the probed inner nets G and S on their trunks, just right of the left end's via
 foreach net {G S SH ON ON_N OFF_N OFF NHOLD PHOLD VDDH VSSH GND} {
@@ -579,6 +657,8 @@ foreach net {G S SH ON ON_N OFF_N OFF NHOLD PHOLD VDDH VSSH GND} {
 }
 
 # Write the layout
-puts "analog_switch: [llength [dict keys $devices]] transistor cells, [dict size $routed] nets routed"
+lassign $outer x1 y1 x2 y2
+puts [format "analog_switch: %d transistor cells, %d nets routed, %.1f x %.1f um" \
+    [llength [dict keys $devices]] [dict size $routed] [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
 gds write analog_switch.gds
 quit -noprompt
