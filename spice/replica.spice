@@ -6,11 +6,10 @@
 xshift EN SH ON ON_N OFF_N OFF PCAS VDDL VDDH VSSH GND level_shifter
 xcore GND GND GREP SREP SH VDDH GND switch_core wsw=64 nfsw=8
 xon GREP SREP ON ON_N OFF_N SH NHOLD VDDH VSSH GND on_driver con=9
-xoff GREP SREP OFF_N OFF ON PHOLD ON_N VDDH VSSH GND off_driver coff=6
+xoff GREP SREP OFF_N OFF ON PHOLD ON_N VDDH VSSH GND off_driver coff=12
 
-* Estimated wire loads, as in analog_switch
+* Wire and well loads of the drawn channel, estimated
 cw_g GREP GND 15f
 cw_s SREP GND 20f
 cw_pw SREP VDDH 80f
-cw_gw GREP VDDH 10f
 .ends replica

@@ -21,7 +21,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l_M1_t lab=VDDH}
 C {lab_pin.sym} -20 0 0 0 {name=l_M1_g lab=PHOLD}
 C {lab_pin.sym} 20 30 0 1 {name=l_M1_bt lab=BP}
 C {lab_pin.sym} 20 0 0 1 {name=l_M1_b lab=VDDH}
-T {C_off: 6 x 6 MIM, enough charge for t_off at ss_cold} 360 -50 0 0 0.2 0.2 {}
+T {C_off: 12 x 12 MIM, ends the off boost before the next channel turns on} 360 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 0 0 0 {name=C1 model=cap_mim_m3_1 W=coff L=coff MF=1 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l_C1_t lab=VDDH}
 C {lab_pin.sym} 320 30 0 0 {name=l_C1_b lab=BP}
@@ -59,19 +59,19 @@ T {Divides the gate edges of M3 and M6 on NG} 360 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 200 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l_C2_t lab=NG}
 C {lab_pin.sym} 320 230 0 0 {name=l_C2_b lab=VSSH}
-T {Off follower: holds G at S - V_off} 680 150 0 0 0.2 0.2 {}
+T {Off follower: holds G at S - V_off, body on VSSH so that V_off stays 0.5 V at ff_hot} 680 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 200 0 0 {name=M7 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 660 170 0 1 {name=l_M7_t lab=VDDH}
 C {lab_pin.sym} 620 200 0 0 {name=l_M7_g lab=S}
 C {lab_pin.sym} 660 230 0 1 {name=l_M7_bt lab=G}
-C {lab_pin.sym} 660 200 0 1 {name=l_M7_b lab=G}
+C {lab_pin.sym} 660 200 0 1 {name=l_M7_b lab=VSSH}
 T {Keeper switch: sinks the gate's leakage while off, with no hold current} 1000 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 200 0 0 {name=M8 W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 980 170 0 1 {name=l_M8_t lab=G}
 C {lab_pin.sym} 940 200 0 0 {name=l_M8_g lab=ON_N}
 C {lab_pin.sym} 980 230 0 1 {name=l_M8_bt lab=K1}
 C {lab_pin.sym} 980 200 0 1 {name=l_M8_b lab=VSSH}
-T {Keeper: eight long devices at 1.5 V, tens of nA} 1320 150 0 0 0.2 0.2 {}
+T {Keeper: sixteen long devices in series, to keep its current small at ff_hot} 1320 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 200 0 0 {name=M9 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1300 170 0 1 {name=l_M9_t lab=K1}
 C {lab_pin.sym} 1260 200 0 0 {name=l_M9_g lab=GND}
@@ -117,5 +117,53 @@ T {Keeper} 1640 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 400 0 0 {name=M16 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 1 {name=l_M16_t lab=K8}
 C {lab_pin.sym} 1580 400 0 0 {name=l_M16_g lab=GND}
-C {lab_pin.sym} 1620 430 0 1 {name=l_M16_bt lab=VSSH}
+C {lab_pin.sym} 1620 430 0 1 {name=l_M16_bt lab=K9}
 C {lab_pin.sym} 1620 400 0 1 {name=l_M16_b lab=VSSH}
+T {Keeper} 40 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=M17 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l_M17_t lab=K9}
+C {lab_pin.sym} -20 600 0 0 {name=l_M17_g lab=GND}
+C {lab_pin.sym} 20 630 0 1 {name=l_M17_bt lab=K10}
+C {lab_pin.sym} 20 600 0 1 {name=l_M17_b lab=VSSH}
+T {Keeper} 360 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 600 0 0 {name=M18 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 340 570 0 1 {name=l_M18_t lab=K10}
+C {lab_pin.sym} 300 600 0 0 {name=l_M18_g lab=GND}
+C {lab_pin.sym} 340 630 0 1 {name=l_M18_bt lab=K11}
+C {lab_pin.sym} 340 600 0 1 {name=l_M18_b lab=VSSH}
+T {Keeper} 680 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 600 0 0 {name=M19 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 660 570 0 1 {name=l_M19_t lab=K11}
+C {lab_pin.sym} 620 600 0 0 {name=l_M19_g lab=GND}
+C {lab_pin.sym} 660 630 0 1 {name=l_M19_bt lab=K12}
+C {lab_pin.sym} 660 600 0 1 {name=l_M19_b lab=VSSH}
+T {Keeper} 1000 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 960 600 0 0 {name=M20 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 980 570 0 1 {name=l_M20_t lab=K12}
+C {lab_pin.sym} 940 600 0 0 {name=l_M20_g lab=GND}
+C {lab_pin.sym} 980 630 0 1 {name=l_M20_bt lab=K13}
+C {lab_pin.sym} 980 600 0 1 {name=l_M20_b lab=VSSH}
+T {Keeper} 1320 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1280 600 0 0 {name=M21 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1300 570 0 1 {name=l_M21_t lab=K13}
+C {lab_pin.sym} 1260 600 0 0 {name=l_M21_g lab=GND}
+C {lab_pin.sym} 1300 630 0 1 {name=l_M21_bt lab=K14}
+C {lab_pin.sym} 1300 600 0 1 {name=l_M21_b lab=VSSH}
+T {Keeper} 1640 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 600 0 0 {name=M22 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 570 0 1 {name=l_M22_t lab=K14}
+C {lab_pin.sym} 1580 600 0 0 {name=l_M22_g lab=GND}
+C {lab_pin.sym} 1620 630 0 1 {name=l_M22_bt lab=K15}
+C {lab_pin.sym} 1620 600 0 1 {name=l_M22_b lab=VSSH}
+T {Keeper} 40 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 800 0 0 {name=M23 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l_M23_t lab=K15}
+C {lab_pin.sym} -20 800 0 0 {name=l_M23_g lab=GND}
+C {lab_pin.sym} 20 830 0 1 {name=l_M23_bt lab=K16}
+C {lab_pin.sym} 20 800 0 1 {name=l_M23_b lab=VSSH}
+T {Keeper} 360 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 800 0 0 {name=M24 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 340 770 0 1 {name=l_M24_t lab=K16}
+C {lab_pin.sym} 300 800 0 0 {name=l_M24_g lab=GND}
+C {lab_pin.sym} 340 830 0 1 {name=l_M24_bt lab=VSSH}
+C {lab_pin.sym} 340 800 0 1 {name=l_M24_b lab=VSSH}

@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname coff=@coff"
-template="name=x1 coff=6"
+template="name=x1 coff=12"
 }
 V {}
 S {}

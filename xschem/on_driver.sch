@@ -45,7 +45,7 @@ C {lab_pin.sym} 1300 -30 0 1 {name=l_M6_t lab=B}
 C {lab_pin.sym} 1260 0 0 0 {name=l_M6_g lab=NHOLD}
 C {lab_pin.sym} 1300 30 0 1 {name=l_M6_bt lab=VSSH}
 C {lab_pin.sym} 1300 0 0 1 {name=l_M6_b lab=VSSH}
-T {C_on: 9 x 9 MIM, sized for t_on and the 4 V landing at ss_cold} 1640 -50 0 0 0.2 0.2 {}
+T {C_on: 9 x 9 MIM; at 10 x 10 the first edge of G kicks the replica's S past its junction at ff_cold} 1640 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=C1 model=cap_mim_m3_1 W=con L=con MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l_C1_t lab=B}
 C {lab_pin.sym} 1600 30 0 0 {name=l_C1_b lab=VSSH}
@@ -197,7 +197,7 @@ C {lab_pin.sym} 20 970 0 1 {name=l_M20_t lab=F4}
 C {lab_pin.sym} -20 1000 0 0 {name=l_M20_g lab=S}
 C {lab_pin.sym} 20 1030 0 1 {name=l_M20_bt lab=FB}
 C {lab_pin.sym} 20 1000 0 1 {name=l_M20_b lab=F4}
-T {Enabled while the boost exceeds 64 I_hold at G; L 1 for its leakage at 85 C} 360 950 0 0 0.2 0.2 {}
+T {Enabled while DF is high; L 1 for its leakage at 85 C} 360 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 1000 0 0 {name=M21 W=12 L=1 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 340 970 0 1 {name=l_M21_t lab=FB}
 C {lab_pin.sym} 300 1000 0 0 {name=l_M21_g lab=DDF}
@@ -295,8 +295,8 @@ C {lab_pin.sym} 1620 1370 0 1 {name=l_M36C_t lab=X36}
 C {lab_pin.sym} 1580 1400 0 0 {name=l_M36C_g lab=PC}
 C {lab_pin.sym} 1620 1430 0 1 {name=l_M36C_bt lab=DF}
 C {lab_pin.sym} 1620 1400 0 1 {name=l_M36C_b lab=VDDH}
-T {8 I_hold: DF rises only at the peak of the boost} 40 1550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1600 0 0 {name=M37 W=8 L=4 nf=4 mult=1 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {64 I_hold: DF rises only at the peak; lower, the fast clamp pulls V_GS under the hold level at ff_hot} 40 1550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1600 0 0 {name=M37 W=64 L=4 nf=32 mult=1 ad=9.28 as=9.86 pd=73.28 ps=77.86 nrd=0.00453125 nrs=0.00453125 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l_M37_t lab=DF}
 C {lab_pin.sym} -20 1600 0 0 {name=l_M37_g lab=NHOLD}
 C {lab_pin.sym} 20 1630 0 1 {name=l_M37_bt lab=VSSH}
