@@ -487,18 +487,17 @@ proc put {command args} {
     return $box
 }
 
-# Place the clamps' diodes, the small wells at B, DC, DFC and G, and the keeper's stack of eight
-# long devices in four rows
+# Place the clamps' diodes, the small wells at B, DC and DFC, and the keeper's stack of sixteen
+# long devices in eight rows
 set left 4.3
 shelf $left
 foreach name {xon_m7 xon_m8 xon_m9} anode {T N1 N2} cathode {N1 N2 N3} {
     put diode $name 0.42 20 $anode $cathode
 }
-foreach body {B DC DFC G} members {
+foreach body {B DC DFC} members {
     {{xon_m4 nfet_g5v0d10v5 2 0.5 2 ON {PG B PC}}}
     {{xon_m30 nfet_g5v0d10v5 1 1 1 D {D DC}}}
     {{xon_m38 nfet_g5v0d10v5 1 1 1 DF {DF DFC}}}
-    {{xoff_m7 nfet_g5v0d10v5 2 0.5 1 S {VDDH G}}}
 } {
     put row hole $body $members
 }
@@ -508,16 +507,21 @@ foreach name {xon_mt1 xon_mt2 xon_mt3} anode {T P1 P2} cathode {P1 P2 P3} {
     put diode $name 0.63 10 $anode $cathode
 }
 put row hole VSSH {
+    {xoff_m7 nfet_g5v0d10v5 2 0.5 1 S {VDDH G}}
     {xoff_m8 nfet_g5v0d10v5 0.42 1 1 ON_N {G K1}}
     {xoff_m9 nfet_g5v0d10v5 0.42 20 2 GND {K1 - K3}}
 }
 
-shelf $left
-put row hole VSSH {{xoff_m11 nfet_g5v0d10v5 0.42 20 2 GND {K3 - K5}}}
-put row hole VSSH {{xoff_m13 nfet_g5v0d10v5 0.42 20 2 GND {K5 - K7}}}
+foreach pair {{11 13} {15 17} {19 21}} {
+    shelf $left
+    foreach n $pair {
+        put row hole VSSH [list [list xoff_m$n nfet_g5v0d10v5 0.42 20 2 GND \
+            [list K[expr {$n - 8}] - K[expr {$n - 6}]]]]
+    }
+}
 
 shelf $left
-put row hole VSSH {{xoff_m15 nfet_g5v0d10v5 0.42 20 2 GND {K7 - VSSH}}}
+put row hole VSSH {{xoff_m23 nfet_g5v0d10v5 0.42 20 2 GND {K15 - VSSH}}}
 foreach n {14 15 16 17} anode {T F1 F2 F3} cathode {F1 F2 F3 F4} {
     put diode xon_m$n 4 1 $anode $cathode 2
 }
@@ -554,19 +558,23 @@ put row nwell VDDH {
     {xon_mpc pfet_g5v0d10v5 0.42 20 1 PC {VDDH PC}}
     {xon_m46 pfet_g5v0d10v5 2 0.5 2 {PY PC} {VDDH PY PC}}
 }
-put row hole VSSH {
-    {xon_m29 nfet_g5v0d10v5 2 4 6 NHOLD {VSSH D VSSH DF VSSH DF VSSH}}
-    {xon_m6 nfet_g5v0d10v5 1 4 1 NHOLD {B VSSH}}
-}
 
 # The off-driver's mirror is M4 (NG) in the middle drain column, with M5 (G) two columns either
 # side and a dummy finger at each end
-shelf $left
 put row hole VSSH {
     {xoff_m45 nfet_g5v0d10v5 1 2 12 {VSSH NG NG NG NG NG NG NG NG NG NG VSSH}
         {VSSH VSSH G VSSH G VSSH NG VSSH G VSSH G VSSH VSSH}}
     {xoff_m6 nfet_g5v0d10v5 1 0.5 1 ON {NG VSSH}}
 }
+
+# The peak detectors' sinks share one diffusion of 4 um fingers: M29 (D) at the left end, then
+# M37 (DF), whose 32 fingers of 2 um are drawn as 16 of 4 um to keep the row short
+shelf $left
+set columns {D VSSH}
+for {set n 0} {$n < 8} {incr n} { lappend columns DF VSSH }
+put row hole VSSH [list \
+    [list xon_m29 nfet_g5v0d10v5 4 4 17 NHOLD $columns] \
+    {xon_m6 nfet_g5v0d10v5 1 4 1 NHOLD {B VSSH}}]
 put row nwell VDDH {
     {xon_m3 pfet_g5v0d10v5 1 0.5 1 OFF_N {PG VDDH}}
     {xon_m11 pfet_g5v0d10v5 4 0.5 1 S {T G}}
@@ -611,7 +619,7 @@ set plates [dict create]
 set mim_right 0.0
 foreach {name side top_net bottom_net way step} {
     xon_c1 9 B VSSH down 0  xoff_c2 4 NG VSSH down 3  xon_c2 3 FB VSSH down 6
-    xoff_c1 6 VDDH BP down 0  xon_c3 4 F4 S up 3  xon_c4 3 P3 S up 0
+    xoff_c1 12 VDDH BP down 0  xon_c3 4 F4 S up 3  xon_c4 3 P3 S up 0
 } {
     set y [expr {$y + $side / 2.0}]
     set x [expr {$stack_right + $step - 1.66 - $side / 2.0}]
