@@ -59,14 +59,13 @@ clean:
 
 include rtl/rules.mk
 
-# Drawn channel core: the GDS from its Magic script, the leaf netlists, and the schematic that LVS
-# matches it against, which is analog_switch without the estimated wire loads
+# Drawn channel core: the GDS from its Magic script and the leaf netlists that LVS matches it against
 LAYOUT_DIR := $(BUILD)/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout
 
-layout: netlists $(LAYOUT_DIR)/analog_switch.gds $(LAYOUT_DIR)/analog_switch.spice
+layout: netlists $(LAYOUT_DIR)/analog_switch.gds
 
 # Magic reports a Tcl error and goes on to read its empty input, so only the GDS shows success
 $(LAYOUT_DIR)/analog_switch.gds: layout/analog_switch.tcl
@@ -75,7 +74,3 @@ $(LAYOUT_DIR)/analog_switch.gds: layout/analog_switch.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > analog_switch.log 2>&1
 	@test -s $@ || { tail -n 20 $(@D)/analog_switch.log; exit 1; }
 	@grep -E '^(well|analog_switch:)' $(@D)/analog_switch.log
-
-$(LAYOUT_DIR)/analog_switch.spice: spice/analog_switch.spice
-	@mkdir -p $(@D)
-	grep -iv '^cw_' $< > $@
