@@ -15,8 +15,8 @@ C {ipin.sym} -200 -120 0 0 {name=p7 lab=ON_N}
 C {iopin.sym} -200 -100 0 0 {name=p8 lab=VDDH}
 C {iopin.sym} -200 -80 0 0 {name=p9 lab=VSSH}
 C {iopin.sym} -200 -60 0 0 {name=p10 lab=GND}
-T {Hold source, 1:1 with the PHOLD diode} 40 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {Hold source at a quarter of PHOLD, because the off follower, body on VSSH, adds several times its current as body current} 40 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 W=0.5 L=8 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l_M1_t lab=VDDH}
 C {lab_pin.sym} -20 0 0 0 {name=l_M1_g lab=PHOLD}
 C {lab_pin.sym} 20 30 0 1 {name=l_M1_bt lab=BP}
