@@ -578,7 +578,7 @@ put row hole VSSH [list \
 put row nwell VDDH {
     {xon_m3 pfet_g5v0d10v5 1 0.5 1 OFF_N {PG VDDH}}
     {xon_m11 pfet_g5v0d10v5 4 0.5 1 S {T G}}
-    {xoff_m1 pfet_g5v0d10v5 1 4 1 PHOLD {BP VDDH}}
+    {xoff_m1 pfet_g5v0d10v5 0.5 8 1 PHOLD {BP VDDH}}
     {xoff_m2 pfet_g5v0d10v5 1 0.5 1 OFF {BP VDDH}}
 }
 
