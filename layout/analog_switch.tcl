@@ -507,7 +507,7 @@ foreach name {xon_mt1 xon_mt2 xon_mt3} anode {T P1 P2} cathode {P1 P2 P3} {
     put diode $name 0.63 10 $anode $cathode
 }
 put row hole VSSH {
-    {xoff_m7 nfet_g5v0d10v5 2 0.5 1 S {VDDH G}}
+    {xoff_m7 nfet_g5v0d10v5 2 0.5 1 S {S G}}
     {xoff_m8 nfet_g5v0d10v5 0.42 1 1 ON_N {G K1}}
     {xoff_m9 nfet_g5v0d10v5 0.42 20 2 GND {K1 - K3}}
 }

@@ -15,7 +15,7 @@ C {ipin.sym} -200 -120 0 0 {name=p7 lab=ON_N}
 C {iopin.sym} -200 -100 0 0 {name=p8 lab=VDDH}
 C {iopin.sym} -200 -80 0 0 {name=p9 lab=VSSH}
 C {iopin.sym} -200 -60 0 0 {name=p10 lab=GND}
-T {Hold source at a quarter of PHOLD, because the off follower, body on VSSH, adds several times its current as body current} 40 -50 0 0 0.2 0.2 {}
+T {Hold source at a quarter of PHOLD, which sets the idle sink of an off channel} 40 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 W=0.5 L=8 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l_M1_t lab=VDDH}
 C {lab_pin.sym} -20 0 0 0 {name=l_M1_g lab=PHOLD}
@@ -59,9 +59,9 @@ T {Divides the gate edges of M3 and M6 on NG} 360 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 200 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l_C2_t lab=NG}
 C {lab_pin.sym} 320 230 0 0 {name=l_C2_b lab=VSSH}
-T {Off follower: holds G at S - V_off, body on VSSH so that V_off stays 0.5 V at ff_hot} 680 150 0 0 0.2 0.2 {}
+T {Off follower: a diode from S that holds G at S - V_off; body on VSSH for a deeper V_off at ff_hot, drain on S so that no current comes from VDDH} 680 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 200 0 0 {name=M7 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 660 170 0 1 {name=l_M7_t lab=VDDH}
+C {lab_pin.sym} 660 170 0 1 {name=l_M7_t lab=S}
 C {lab_pin.sym} 620 200 0 0 {name=l_M7_g lab=S}
 C {lab_pin.sym} 660 230 0 1 {name=l_M7_bt lab=G}
 C {lab_pin.sym} 660 200 0 1 {name=l_M7_b lab=VSSH}
