@@ -50,11 +50,6 @@ xch1 TAP1 OUT CH_EN1 PCAS NHOLD PHOLD VDDL VDDH VSSH 0 channel
 save OUT TAP0 TAP1 GREP vdh#branch
 + xch0.xswitch.g xch0.xswitch.s xch1.xswitch.g xch1.xswitch.s
 + xch0.sh xch0.on xch0.off_n xch1.sh xch1.on xch1.off_n
-+ xch0.xswitch.xon.d xch0.xswitch.xon.dd xch0.xswitch.xon.pb xch0.xswitch.xon.p3 xch0.xswitch.xon.fb xch0.xswitch.xon.f4 xch0.xswitch.xon.pc xch1.xswitch.xon.pb xch1.xswitch.xon.p3 xch0.xswitch.xon.b xch0.xswitch.xon.pg xch0.xswitch.xon.t xch0.xswitch.xon.fb xch0.xswitch.xon.f6 xch0.xswitch.xon.n3
-+ xch0.xswitch.xoff.bp xch0.xswitch.xoff.ng xch1.xswitch.xoff.bp xch1.xswitch.xoff.ng
-+ xch0.xswitch.xon.x2 xch0.xswitch.xon.pc xch1.xswitch.xon.x2 xch1.xswitch.xon.pc xch1.xswitch.xon.t xch1.xswitch.xon.n3 xch1.xswitch.xon.n1 xch1.xswitch.xon.n2 xch1.xswitch.xon.pg
-+ @m.xch1.xswitch.xon.xm2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xch1.xswitch.xon.xm1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xch1.xswitch.xon.xm11.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ xch0.xswitch.xon.n1 xch0.xswitch.xon.n2 @m.xch0.xswitch.xon.xm10.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xch1.xswitch.xon.xm10.msky130_fd_pr__pfet_g5v0d10v5[id]
 tran 1n 104u 0 5n
 let vgs0 = v(xch0.xswitch.g)-v(xch0.xswitch.s)
 let vgs1 = v(xch1.xswitch.g)-v(xch1.xswitch.s)
@@ -72,11 +67,11 @@ meas tran err_0 find v(out) at=26u
 meas tran err_1 find v(out) at=46u
 meas tran err_0b find v(out) at=66u
 meas tran err_1b find v(out) at=86u
-let e0 = 1e3*err_0
-let e1 = 1e3*(err_1 - 4)
-let e0b = 1e3*err_0b
-let e1b = 1e3*(err_1b - 4)
-print e0 e1 e0b e1b
+let error_0v_mv = 1e3*err_0
+let error_4v_mv = 1e3*(err_1 - 4)
+let error_0v_again_mv = 1e3*err_0b
+let error_4v_again_mv = 1e3*(err_1b - 4)
+print error_0v_mv error_4v_mv error_0v_again_mv error_4v_again_mv
 set filetype=binary
 write driver.raw
 .endc

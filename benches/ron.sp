@@ -36,8 +36,9 @@ meas tran code_b3 find v(dac3) at=64u
 let code = (code_b0 gt 0.8) + 2*(code_b1 gt 0.8) + 4*(code_b2 gt 0.8) + 8*(code_b3 gt 0.8)
 print cal_end_us code
 
-* Switch current from the drop across the tap resistor
-let ron = (v(tap0)-v(out))*10k/(v(ts0)-v(tap0))
+* Switch current from the drop across the tap resistor. The picovolt keeps the division finite before
+* the tap is driven, where both drops are exactly zero.
+let ron = (v(tap0)-v(out))*10k/(v(ts0)-v(tap0)+1e-12)
 meas tran ron_max_ohm max ron from=67u to=107u
 meas tran ron_min_ohm min ron from=67u to=107u
 meas tran ron_0v find ron at=67u
