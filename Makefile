@@ -52,7 +52,7 @@ check: all layout
 
 # Replica V_GS at every DAC code, beside the calibrated code, at the slow and fast corners
 code-sweep: all
-	signoff sim signoff/trugate_mux.toml code_sweep mux --corner ss_cold,ss_hot,ff_hot,tt
+	signoff sim signoff/trugate_mux.toml code_sweep mux --corner ss_cold,ss_hot,ff_hot,ff_cold,tt
 
 clean:
 	rm -rf $(BUILD)

@@ -1,9 +1,20 @@
 # Replica gate at power-up
 
-The powerup bench counts the replica's gate with the four channels. While VDDH ramps and IBIAS is still
-absent, no driver has a hold current, and the ramp lifts each gate through the well of its off follower
-(about 10 fF to VDDH). A channel's gate has about 0.6 pF to its S, so it rises by at most 0.15 V; the
-replica's gate has one eighth of that and rises by 0.55 to 0.77 V, over the 0.3 V of the specification.
-The replica's switch has S, IN and OUT on GND, so this joins nothing, but the row is missed as written and
-stands on the pending list. A fix must hold GREP low without a hold current, for example a pull-down
-released by REP_EN, and must not load GREP during calibration.
+The first cut's replica was a channel at one eighth of the switch and capacitor sizes. While VDDH ramped
+and IBIAS was still absent, no driver had a hold current, and the ramp lifted each gate through the well of
+its off follower. A channel's gate has about 0.6 pF to its S and rose by at most 0.15 V; the replica's gate
+had one eighth of that and rose by 0.55 to 0.77 V, over the 0.3 V of `start_up`.
+
+Two more faults came up while this was mended:
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Replica at one eighth lands at another V_GS after its boost | C_on and the gate's parasitics do not scale with the switch, so the boost's charge ends at a different level | The replica is the channel's own leaves at full size, with its own S (SREP) on a shunt, so its settled V_GS and its landing are the channel's |
+| G rises at power-up with no hold current | Leakage of the cascode M2C's drain junction charges G while nothing sinks it | A keeper in off_driver: a switch gated by ON_N over a stack of long devices to VSSH, sixteen in series so that its current stays small at ff_hot |
+| The detectors' outputs float at power-up | D and DF have no hold current before IBIAS arrives | A small NMOS on each, gated by ON_N, holds it at VSSH while the channel is off |
+
+An n-well under the cascode's drain (so that its leakage went to a node other than G) was tried first and
+broke turn-on, because the well added capacitance on G.
+
+The powerup bench reads the highest V_GS of the replica and of the four channels while the supplies ramp
+in both orders (`vgs_max_v`); the results table of the README gives the figure.
