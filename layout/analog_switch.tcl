@@ -495,7 +495,7 @@ foreach name {xon_m7 xon_m8 xon_m9} anode {T N1 N2} cathode {N1 N2 N3} {
     put diode $name 0.42 20 $anode $cathode
 }
 foreach body {B DC DFC} members {
-    {{xon_m4 nfet_g5v0d10v5 2 0.5 2 ON {PG B PC}}}
+    {{xon_m4 nfet_g5v0d10v5 2 2 2 ON {PG B PC}}}
     {{xon_m30 nfet_g5v0d10v5 1 1 1 D {D DC}}}
     {{xon_m38 nfet_g5v0d10v5 1 1 1 DF {DF DFC}}}
 } {
@@ -618,7 +618,7 @@ set y 8.0
 set plates [dict create]
 set mim_right 0.0
 foreach {name side top_net bottom_net way step} {
-    xon_c1 9 B VSSH down 0  xoff_c2 4 NG VSSH down 3  xon_c2 3 FB VSSH down 6
+    xon_c1 14 B VSSH down 0  xoff_c2 4 NG VSSH down 3  xon_c2 3 FB VSSH down 6
     xoff_c1 12 VDDH BP down 0  xon_c3 4 F4 S up 3  xon_c4 3 P3 S up 0
 } {
     set y [expr {$y + $side / 2.0}]

@@ -5,7 +5,7 @@
 .subckt replica EN GREP PCAS NHOLD PHOLD VDDL VDDH VSSH GND
 xshift EN SH ON ON_N OFF_N OFF PCAS VDDL VDDH VSSH GND level_shifter
 xcore GND GND GREP SREP SH VDDH GND switch_core wsw=64 nfsw=8
-xon GREP SREP ON ON_N OFF_N SH NHOLD VDDH VSSH GND on_driver con=9
+xon GREP SREP ON ON_N OFF_N SH NHOLD VDDH VSSH GND on_driver con=14
 xoff GREP SREP OFF_N OFF ON PHOLD ON_N VDDH VSSH GND off_driver coff=12
 
 * Wire and well loads of the drawn channel, estimated

@@ -2,7 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname con=@con"
-template="name=x1 con=9"
+template="name=x1 con=14"
 }
 V {}
 S {}
