@@ -54,6 +54,13 @@ check: all layout
 code-sweep: all
 	signoff sim signoff/trugate_mux.toml code_sweep mux --corner ss_cold,ss_hot,ff_hot,tt
 
+# Specification rows at the crossings that the sign-off corners leave out, for doc/crossings.rst.
+# They gate nothing, so check does not call this.
+.PHONY: crossings
+
+crossings: all
+	python3 benches/crossings.py
+
 clean:
 	rm -rf $(BUILD)
 
