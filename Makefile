@@ -58,7 +58,7 @@ code-sweep: all
 # They gate nothing, so check does not call this.
 .PHONY: crossings
 
-crossings: all
+crossings: all layout
 	python3 benches/crossings.py
 
 clean:

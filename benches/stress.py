@@ -143,15 +143,28 @@ def margins(listed, trace):
     """Least margin of each device over the run, with the rating that sets it. trace(node) gives a node's voltages."""
     result = []
     for path, model, nodes in listed:
-        least = None
-        for name, (first, second), limit, kind in checks(model, nodes):
-            a = trace(nodes.get(first, first))
-            b = trace(nodes.get(second, second))
-            worst = float(np.max(np.abs(a - b))) if kind == "pair" else float(np.max(a - b))
-            if least is None or limit - worst < least[0]:
-                least = (limit - worst, name)
-        result.append((path, model, *least))
+        result.append((path, model, *least_margin(model, nodes, trace)))
     return result
+
+
+def least_margin(model, nodes, trace):
+    """(margin, rating) of the rating that the device comes closest to breaking. The pair ratings take
+    the source as the terminal that acts as one at each instant (the lower one of an nfet, the higher one
+    of a pfet), because every device here is symmetric and an extraction names its terminals by position."""
+    voltages = {terminal: trace(node) for terminal, node in nodes.items()}
+    first_side, second_side = voltages["d"], voltages["s"]
+    pick = np.minimum if "nfet" in model else np.maximum
+    other = np.maximum if "nfet" in model else np.minimum
+    acting = dict(voltages, s=pick(first_side, second_side), d=other(first_side, second_side))
+    least = None
+    for name, (first, second), limit, kind in checks(model, nodes):
+        source = acting if kind == "pair" else voltages
+        a = source[first] if first in source else trace(first)
+        b = source[second] if second in source else trace(second)
+        worst = float(np.max(np.abs(a - b))) if kind == "pair" else float(np.max(a - b))
+        if least is None or limit - worst < least[0]:
+            least = (limit - worst, name)
+    return least
 
 
 def inline(path, found):
@@ -167,6 +180,21 @@ def inline(path, found):
         return inline((path.parent / match[1]).resolve(), found)
 
     return re.sub(r"(?m)^\.include\s+(\S+)\s*$", read_in, text)
+
+
+def without_subcircuits(text, names):
+    """The text with every .subckt block of the given names removed."""
+    kept, skipping = [], False
+    for line in text.split("\n"):
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if first == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and first == ".ends":
+            skipping = False
+    return "\n".join(kept)
 
 
 def rated_instances(body):
@@ -195,7 +223,12 @@ def build_deck(folder):
     image.symlink_to(IMAGE)
     read = []
     body = inline(ROOT / STIMULUS, read).split("\n", 1)[1]
-    texts = [Path(netlist).read_text()] + [path.read_text() for path in read]
+
+    # Drop the bench's own copies of the cells that signoff supplies, the drawn channel's extraction among
+    # them, so that the deck and the rating checks both see signoff's netlist
+    supplied = read_subcircuits([Path(netlist).read_text()])
+    body = without_subcircuits(body, supplied)
+    texts = [without_subcircuits(path.read_text(), supplied) for path in read] + [Path(netlist).read_text()]
     listed = list(devices(read_subcircuits(texts), rated_instances(body)))
     if not listed:
         raise StressError("no device was found under the bench's instances")

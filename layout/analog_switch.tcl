@@ -495,7 +495,7 @@ foreach name {xon_m7 xon_m8 xon_m9} anode {T N1 N2} cathode {N1 N2 N3} {
     put diode $name 0.42 20 $anode $cathode
 }
 foreach body {B DC DFC} members {
-    {{xon_m4 nfet_g5v0d10v5 2 2 2 ON {PG B PC}}}
+    {{xon_m4 nfet_g5v0d10v5 2 4 2 ON {PG B PC}}}
     {{xon_m30 nfet_g5v0d10v5 1 1 1 D {D DC}}}
     {{xon_m38 nfet_g5v0d10v5 1 1 1 DF {DF DFC}}}
 } {

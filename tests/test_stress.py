@@ -151,3 +151,13 @@ def test_corner_params_are_stated_again():
         stress.corner_params(".include models.spice\n.param vddh=8.3\n")
     with pytest.raises(stress.StressError):
         stress.corner_params("")
+
+
+def test_margin_does_not_depend_on_the_order_of_drain_and_source():
+    table = {"a": [9.0, 2.0], "b": [5.0, 0.0], "c": [0.0, 0.0], "w": [10.0, 10.0], "0": [0.0, 0.0]}
+    drawn = {"d": "a", "g": "b", "s": "c", "b": "w"}
+    extracted = {"d": "c", "g": "b", "s": "a", "b": "w"}
+    for model in ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"):
+        [(_, _, first, _)] = stress.margins([("xm1", model, drawn)], traces(table))
+        [(_, _, second, _)] = stress.margins([("xm1", model, extracted)], traces(table))
+        assert first == pytest.approx(second)

@@ -21,14 +21,14 @@ C {lab_pin.sym} 20 -30 0 1 {name=l_M1_t lab=VDDH}
 C {lab_pin.sym} -20 0 0 0 {name=l_M1_g lab=PG}
 C {lab_pin.sym} 20 30 0 1 {name=l_M1_bt lab=PG}
 C {lab_pin.sym} 20 0 0 1 {name=l_M1_b lab=VDDH}
-T {M_on, body at B in its own well; L 2 stretches the boost over the rise of S with 4 V in} 360 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 0 0 0 {name=M4 W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {M_on, body at B in its own well; L 4 stretches the boost over the rise of S with 4 V in} 360 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 0 0 0 {name=M4 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l_M4_t lab=PG}
 C {lab_pin.sym} 300 0 0 0 {name=l_M4_g lab=ON}
 C {lab_pin.sym} 340 30 0 1 {name=l_M4_bt lab=B}
 C {lab_pin.sym} 340 0 0 1 {name=l_M4_b lab=B}
 T {Equal to M_on: the cascode bias takes the other half of I_hold} 680 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 0 0 0 {name=M4X W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 0 0 0 {name=M4X W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l_M4X_t lab=PC}
 C {lab_pin.sym} 620 0 0 0 {name=l_M4X_g lab=ON}
 C {lab_pin.sym} 660 30 0 1 {name=l_M4X_bt lab=B}
