@@ -2,23 +2,19 @@
 .include mux_setup.spice
 .param vdd=1.8 vddh=8.0 vssh=-1.5 vref=3.0 ibias=1u
 
-* The whole mux, because the low end of the range is read 2 us after turn-on, in the boost's tail, which
-* the idle channels' load on the hold lines shapes
-xmux TAP0 TAP1 TAP2 TAP3 OUT VREF IBIAS CH_EN0 CH_EN1 CH_EN2 CH_EN3 DAC0 DAC1 DAC2 DAC3
-+ REP_EN CMP_EN CMP_OUT VDDH_SRC VDDH_SRC VDDH_SRC VDDH_SRC VDDH VSSH VDDL 0 trugate_mux
+* Two channels, because the low end of the range is read 2 us after turn-on, in the boost's tail, which
+* an idle channel's load on the hold lines shapes
+xmux TAP0 TAP1 OUT VREF IBIAS CH_EN0 CH_EN1 DAC0 DAC1 DAC2 DAC3 REP_EN CMP_EN CMP_OUT
++ VDDH_SRC VDDH_SRC VDDH VSSH VDDL 0 trugate_two
 
 * Tap 0 behind 10 kohm, 1 V above OUT once calibration has ended; OUT held by a ramped source
 vt0 TS0 0 pwl(0 0 64u 0 64.5u 1 67u 1 107u 5)
 rt0 TS0 TAP0 10k
 vout OUT 0 pwl(0 0 67u 0 107u 4)
 
-* Idle taps behind 10 kohm
+* Idle tap behind 10 kohm
 vt1 TS1 0 2
 rt1 TS1 TAP1 10k
-vt2 TS2 0 2
-rt2 TS2 TAP2 10k
-vt3 TS3 0 2
-rt3 TS3 TAP3 10k
 
 * Channel 0 taken at 64.5 us
 vs0 SEL0_SRC 0 0

@@ -2,6 +2,10 @@
 .include mux_setup.spice
 .param vdd=1.8 vddh=8.0 vssh=-1.5 vref=3.0 ibias=1u
 
+* Relax the relative tolerance for a shorter run: at tt, 1e-3 moved V_GS by under 1 mV and its peak by
+* 2 mV against 1e-4
+.options reltol=1e-3
+
 xmux TAP0 OUT VREF IBIAS CH_EN0 DAC0 DAC1 DAC2 DAC3 REP_EN CMP_EN CMP_OUT VDDH_SRC VDDH VSSH VDDL 0 trugate_one
 
 * Tap 0 behind 10 kohm, stepped only while channel 0 is off; OUT holds its level on the ADC capacitor
