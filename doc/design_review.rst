@@ -128,3 +128,102 @@ shows it.
      - Does not hold: the replica has its own off_driver, whose sink and follower hold GREP at -V_off
        while REP_EN is low, and its boost capacitor is reset like the channel's.
      - recal bench (``grep_peak_v``), an own row of the configuration
+
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut of the whole mux was reviewed again from its sign-off run, with a few schematic runs at a
+fast and cold corner. The table gives each finding, the fix that the design now carries and the figure
+that covers it. Unless a run is named, the figures are those of the sign-off run at commit fb09abd on
+the extracted channel, which the README's results table lists in full.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - At turn-off S was pulled about 1 V below GND once the switch opened, forward-biasing the shunt's
+       drain and the hold follower's n-well, and OUT dipped during the break-before-make gap.
+     - serious
+     - SH rises with the fall of ON, before the off boost starts, and the shunt is 16 um wide. M_off is
+       weak (0.5 um / 2 um), so the tap can follow G down.
+     - mux bench (``out_gap_min_v``, -0.026 V worst, ff_cold); stress bench (``rating_margin_v``), met on
+       the schematic and missed on the extracted channel (-0.34 V worst, ss_cold), which the pending list
+       holds with its cause
+   * - R15
+     - At turn-on SH released S before the boost, and the rising G kicked the floating S past the drain
+       junctions.
+     - serious
+     - The NAND that releases SH takes ON itself, so S is held until the boost has started.
+     - stress bench (``rating_margin_v``); on the extracted channel S still rises 0.57 V above OUT for
+       about 1 ns at a turn-on (stress bench at tt), part of the pending ``device_ratings`` row
+   * - R16
+     - FB floated once the boost detector opened, forward-biasing the fast clamp follower's drain.
+     - serious
+     - FB and PB are parked by ON_N while the channel is off, F4 and P3 by SH, and MIM capacitors from
+       F4 and P3 to S divide the edges of the followers' wells. No node of the fast clamp floats while it
+       is idle.
+     - stress bench (``rating_margin_v``): the eight worst devices that it lists at each corner of the
+       extracted channel include none of the fast clamp
+   * - R17
+     - The boost overshot the hold level and drained through the hold clamp for about 15 us, which set
+       the settling error (two channels of four within 1 mV at ff_cold).
+     - serious
+     - The boost ends in three stages (fast clamp, tracking clamp at the hold level, hold clamp), each
+       switched by a detector of the boost current. On the extracted channel the clamp strings' well
+       capacitance set C_on to 14 x 14 um and M_on to 4 um, so that G also follows a 4 V step of S.
+     - mux bench (``settle_error_mv``, 0.785 mV worst, ff_hot; ``channels_ok``); vgs bench, which reads V_GS after
+       20 us and prints its drift (``vgs_min_v``, 2.94 V worst, ff_hot; 2.762 V over 20 seeds at tt)
+   * - R18
+     - There was no fast and cold corner.
+     - serious
+     - The corner ff_cold is part of the locked limits, and every row runs there. The code sweep gains
+       ff_cold.
+     - every row at ff_cold; ``doc/code_sweep.rst``
+   * - R19
+     - The specification's cascoded PMOS current source was not built, so V_GS fell by 0.10 to 0.19 V
+       over the input range.
+     - serious
+     - Cascode M2C on the 1:8 mirror, biased by a long diode that the copy M4X of M_on feeds, so the boost
+       current still passes; a two-diode clamp keeps PC within 5.5 V of VDDH.
+     - vgs bench (``vgs_spread_mv``, 46.7 mV worst, ss_cold), ron bench (``ron_ratio``, 1.03 worst, ff_cold)
+   * - R20
+     - The code is held after start-up, so V_GS drifts below 2.6 V if the die warms after a cold start.
+     - serious
+     - Not fixed yet: background tracking of the code comes with the next part of the work.
+     - pending list (``recalibration``)
+   * - R21
+     - SEL is decoded before it is registered, so a SEL edge in the setup window can turn two channels
+       on for half a clock.
+     - moderate
+     - Not fixed yet: SEL will be registered, then decoded, with the logic's next change.
+     - logic bench, when the case is added
+   * - R22
+     - The replica's gate rose 0.55 to 0.77 V during power-up.
+     - moderate
+     - The replica is the channel's own leaves at full size with its own S, and a keeper in every off
+       driver sinks the leakage that lifts G while no hold current flows.
+     - powerup bench (``vgs_max_v``, 0.231 V worst, ss_hot)
+   * - R23
+     - The on channel drew more current from VDDH at ff_hot than its mirrors explain.
+     - moderate
+     - Explained, no fault. Probing the on channel at its calibrated code (driver bench, schematic, codes
+       12 at tt and 5 at ff_hot) gives 0.118 and 0.195 uA into G, and 0.062 and 0.095 uA in the reference
+       leg and its three copies. The hold clamp's lvt diodes need more current at 85 C for the same V_GS,
+       so calibration sets a larger hold current, and every copy follows it. The rest of the channel's
+       current (about 0.11 uA at tt and 0.22 uA at ff_hot) was not broken down further. The off
+       follower's body current, met on the way, was a fault and is mended (see the design notes). The row
+       is stated at tt.
+     - mux bench (``idd_channel_ua``, 0.313 uA at tt, 0.603 uA at ff_hot)
+   * - R24
+     - The stress bench drove a tap from 50 ohm and the vgs bench never turned a channel on with IN and
+       OUT far apart.
+     - moderate
+     - Every tap is behind 10 kohm (the transition bench keeps the 50 ohm source that its row names), and
+       the vgs bench takes its peak over five turn-ons, with IN and OUT at 0/0, 4/0, 4/4, 0/4 and 2/0 V.
+     - stress and vgs benches (``vgs_peak_v``, 4.56 V worst, ff_cold; 4.100 V over 20 seeds at tt)

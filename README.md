@@ -17,66 +17,70 @@ driver's gate-source voltage equals VREF.
                       │     └────────────▲─────────────▲─────────────────┘
  CH_EN[k] (1.8 V) ──► level_shifter ── SH, ON/ON_N (VSSH..VDDL), OFF_N/OFF (VDDH..VDDH-3.5 V)
  IBIAS ─► bias_gen ─► hold_dac ◄─ DAC[3:0] ── NHOLD / PHOLD ─► every driver and the replica
- VREF ──────────────► comparator ◄── GREP ◄── replica (the channel's leaves at 1/8, S = IN = OUT = GND)
+ VREF ──────────────► comparator ◄── GREP ◄── replica (the channel's leaves at full size, IN = OUT = GND)
  CLK, EN, SEL[1:0] ─► trugate_ctrl (SystemVerilog) ─► CH_EN[3:0], DAC[3:0], REP_EN, CMP_EN ◄─ CMP_OUT
 ```
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/trugate_mux.toml` at commit 9fddf20, on
-the transistor schematic at the corners tt (27 C), ss_cold (-20 C), ss_hot (85 C) and ff_hot (85 C),
-with the supplies of each corner, and over 20 mismatch seeds at tt for the two mismatch rows. "At tt"
-is the typical figure and "Worst" the worst over every corner of the row. The logic rows come from the
-logic's Icarus bench and its OpenROAD flow, which no transistor corner bears on.
+The figures below come from one run of `signoff run signoff/trugate_mux.toml` at commit fb09abd (the
+CI run of that commit), at the five corners tt (27 C), ss_cold and ff_cold (-20 C), ss_hot and ff_hot
+(85 C), each with its own supplies and passives, and over 20 mismatch seeds at tt for the two mismatch
+rows. Every channel in these benches is the extraction of the drawn analog_switch (capacitance only),
+inside the whole mux or its one- and two-channel tops. The replica, the level shifters, the bias, the
+DAC and the comparator have no layout and are simulated from their schematics, so signoff reports each
+transistor row as "schematic" in the column "Netlist". "At tt" is the
+typical figure and "Worst" the worst over every corner of the row. The logic rows come from the logic's
+Icarus bench and its OpenROAD flow, which no transistor corner bears on. The table is printed by
+`python3 doc/results_table.py` from the run's `spec/values.csv`. That CI run took 198.0 CPU-minutes (user
+plus system), against a budget of 200, and 29 minutes on 8 cores.
 
-| Row | Limit | At tt | Worst, where | Status | Source |
+| Row | Limit | At tt | Worst, where | Status | Netlist |
 |---|---|---|---|---|---|
 | function_tt | ≥ 4 channels | 4 | 4, tt | met | schematic |
 | function | ≥ 4 channels | 4 | 4, tt | met | schematic |
-| settle | ≤ 1 mV | 0.8709 | 0.8709, tt | met | schematic |
-| break_before_make | ≥ 10 ns | 515.2 | 515.2, tt | met | schematic |
-| static_current | ≤ 0.5 uA | 0.3146 | 0.3146, tt | met | schematic |
-| ron_max | ≤ 200 ohm | 76.74 | 96.59, ss_hot | met | schematic |
-| ron_flatness | ≤ 1.1 | 1.08 | 1.088, ss_hot | met | schematic |
-| t_on | ≤ 250 ns | 48.52 | 55.84, ss_cold | met | schematic |
-| t_off | ≤ 250 ns | 66.53 | 69.6, ff_hot | met | schematic |
-| vgs_settled | ≥ 2.6 V | 2.967 | 2.849, ff_hot | met | schematic |
-| vgs_peak | ≤ 5 V | 3.965 | 4.519, ff_hot | met | schematic |
-| vgs_settled_mismatch | ≥ 2.6 V | 2.876 to 3.093 (20 seeds) | 2.876, tt sample 19 | met | schematic |
-| vgs_peak_mismatch | ≤ 5 V | 3.928 to 4.003 (20 seeds) | 4.003, tt sample 2 | met | schematic |
-| tap_current | ≤ 5 nA | 0.08073 | 0.7297, ff_hot | met | schematic |
-| device_ratings | ≥ 0 V | -0.6998 | -0.7608, ss_cold | missed | schematic |
-| start_up | ≤ 0.3 V | 0.6891 | 0.772, ss_cold | missed | schematic |
-| off_isolation | ≤ -70 dB | -119.7 | -114.7, ss_cold | met (stretch) | schematic |
-| ron_stretch | ≤ 120 ohm | 76.74 | 96.59, ss_hot | met (stretch) | schematic |
-| model_t_on | ≤ 15 % | none | none | not built (pending) | none |
-| logic_bench | ≤ 0 | 0 | 0, tt | met | logic bench |
-| logic_reset | ≤ 0 | 0 | 0, tt | met | logic bench |
-| calibration_clocks | ≤ 64 clocks | 62 | 62, tt | met | logic bench |
-| flow_violations | ≤ 0 | 0 | 0, tt | met | OpenROAD flow |
-| flow_setup_slack | ≥ 0 ns | 97.03 | 97.03, tt | met | OpenROAD flow |
-| flow_hold_slack | ≥ 0 ns | 0.1108 | 0.1108, tt | met | OpenROAD flow |
-| replica_reenable_peak | ≤ 5 V | 3.252 | 3.688, ff_hot | met | schematic |
+| settle | ≤ 1 mV | 0.5455 | 0.7849, ff_hot | met | schematic |
+| break_before_make | ≥ 10 ns | 493.3 | 469.4, ss_hot | met | schematic |
+| static_current | ≤ 0.5 uA | 0.3127 | 0.3127, tt | met | schematic |
+| ron_max | ≤ 200 ohm | 74.59 | 93.34, ss_hot | met | schematic |
+| ron_flatness | ≤ 1.1 | 1.017 | 1.031, ff_cold | met | schematic |
+| t_on | ≤ 250 ns | 52.3 | 62.61, ss_hot | met | schematic |
+| t_off | ≤ 250 ns | 73.38 | 79.4, ss_hot | met | schematic |
+| vgs_settled | ≥ 2.6 V | 2.961 | 2.937, ff_hot | met | schematic |
+| vgs_peak | ≤ 5 V | 4.063 | 4.559, ff_cold | met | schematic |
+| vgs_settled_mismatch | ≥ 2.6 V | none | 2.762, tt sample 10 | met | schematic |
+| vgs_peak_mismatch | ≤ 5 V | none | 4.1, tt sample 19 | met | schematic |
+| tap_current | ≤ 5 nA | 1.332 | 1.955, ss_cold | met | schematic |
+| device_ratings | ≥ 0 V | -0.315 | -0.3403, ss_cold | missed | schematic |
+| start_up | ≤ 0.3 V | 0.2003 | 0.2308, ss_hot | met | schematic |
+| off_isolation | ≤ -70 dB | -95.74 | -95.54, ff_hot | met (stretch) | schematic |
+| ron_stretch | ≤ 120 ohm | 74.59 | 93.34, ss_hot | met (stretch) | schematic |
+| model_t_on | ≤ 15 % | none | none | not measured | none |
+| logic_bench | ≤ 0 | 0 | 0, tt | met | configured |
+| logic_reset | ≤ 0 | 0 | 0, tt | met | configured |
+| calibration_clocks | ≤ 64 clocks | 62 | 62, tt | met | configured |
+| flow_violations | ≤ 0 | 0 | 0, tt | met | configured |
+| flow_setup_slack | ≥ 0 ns | 97.03 | 97.03, tt | met | configured |
+| flow_hold_slack | ≥ 0 ns | 0.1108 | 0.1108, tt | met | configured |
+| replica_reenable_peak | ≤ 5 V | 3.538 | 4.436, ff_hot | met | schematic |
 
-Two rows are missed and stand on the pending list with their cause:
+One row is missed and stands on the pending list with its cause: `device_ratings`, on the extracted
+channel. The wells and wires of the floating clamp strings, which the schematic does not have, lag G and
+S on the edges and forward-bias a few junctions by up to 0.34 V beyond the 0.3 V that the stress bench
+allows (see `doc/notes/clamp-string-capacitance.md`). The row `model_t_on` waits for the Python model.
 
-- `device_ratings`: at turn-off the tail of the off boost pulls G down after the switch has opened,
-  and the gate-source capacitor drags the floating S with it, to about 1 V below GND at ss_cold before the
-  shunt takes over. That forward-biases the shunt's drain junction and, through the clamp parked at S,
-  the hold clamp follower's n-well. Every other device keeps its rating.
-- `start_up`: the four channels stay at or below 0.15 V at every corner while the supplies ramp. The
-  figure is the replica's gate, which the VDDH ramp lifts by 0.55 to 0.77 V through its off follower's
-  well before IBIAS gives the drivers their hold current, because the replica's gate capacitance is one
-  eighth of a channel's. The replica's switch joins GND to GND.
+The drawn channel core has its own configuration, `signoff/analog_switch.toml`, which passes DRC in the
+kit's KLayout deck and in Magic's full rules, LVS, extraction, its area row (14659 um2 against 22500 um2)
+and its bench row (on-resistance at the hold code 8, 93.9 ohm worst against 200 ohm), and catches its
+planted layout fault.
 
-The own row `replica_reenable_peak` holds the replica's gate over a calibration, 500 us with REP_EN low
-and a second enable. The code sweep of `doc/code_sweep.rst` gives the calibrated code at each corner and
-the drift of V_GS at a held code.
+![analog_switch layout](doc/analog_switch_layout.png)
 
-Every figure comes from the transistor schematic with estimated wire loads, simulated in ngspice with
-the logic co-simulated in Icarus. None comes from an extracted layout yet, because the channel has not
-been drawn, and none from the Python model, which is not built yet. The open items are listed in
-`signoff/pending`, which every sign-off run prints.
+The code sweep of `doc/code_sweep.rst` gives the calibrated code at each corner and the drift of V_GS at a
+held code, and `doc/crossings.rst` gives every row at the crossings of the corners' ranges, misses
+included. The crossings were recorded at commit 542b9ee, on the schematic channel before its off follower,
+C_on and M_on took their present form, so they do not describe this circuit until `make crossings` is
+run again. The open items are listed in `signoff/pending`, which every sign-off run prints.
 
 ## Use
 
@@ -89,7 +93,9 @@ The build also uses ngspice 45 with XSPICE, xschem, Icarus Verilog, Yosys and Op
 |---|---|
 | `make mux` | Builds the netlists and the logic's image, then runs the whole mux at the typical corner and prints its figures |
 | `make check` | Runs the tests of the measurement scripts, then `signoff run` on every configuration in `signoff/` |
-| `make code-sweep` | Replica V_GS at every DAC code at tt, ss_cold, ss_hot and ff_hot, with the calibrated code of each corner |
+| `make code-sweep` | Replica V_GS at every DAC code at every corner, with the calibrated code of each corner |
+| `make layout` | Draws analog_switch with `layout/analog_switch.tcl` in Magic and writes `build/layout/analog_switch.gds` |
+| `make crossings` | Runs the rows at the crossings that the corners leave out and writes `doc/crossings.rst` (about 3.5 CPU-hours, not part of CI) |
 | `make logic`, `make flow` | The logic's self-checking bench, and the logic through the stock OpenROAD flow on sky130hd |
 
 `make` alone builds the leaf netlists from `xschem/`, compiles the logic for co-simulation and installs
@@ -129,10 +135,11 @@ break-before-make. Settling is counted from the sampling edge.
 | Folder | Contents |
 |---|---|
 | `xschem/` | Leaf cells and their symbols: switch_core, on_driver, off_driver, level_shifter, bias_gen, hold_dac, comparator |
-| `spice/` | The levels above: analog_switch (with estimated wire loads), channel, replica, trugate_mux, and the logic's co-simulation wrapper |
+| `spice/` | The levels above: analog_switch, channel, replica, trugate_mux, the one- and two-channel tops of the channel benches, and the logic's co-simulation wrapper |
+| `layout/` | The Magic Tcl script that draws analog_switch, and the script of its picture |
 | `rtl/` | trugate_ctrl, the calibration and select logic |
 | `tb/`, `flow/` | The logic's self-checking bench and its OpenROAD flow |
 | `benches/` | ngspice decks of the specification's rows and their measurement scripts |
 | `signoff/` | The sign-off configuration, its copy of the locked limits, and the pending list |
 | `tests/` | Tests of the measurement scripts, with their inputs in `tests/cases/` |
-| `doc/` | Design review, code sweep, and a note for each design failure met on the way |
+| `doc/` | Design review, code sweep, crossings, the layout's picture, the generator of the results table, and a note for each design failure met on the way |

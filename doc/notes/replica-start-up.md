@@ -13,6 +13,11 @@ Two more faults came up while this was mended:
 | G rises at power-up with no hold current | Leakage of the cascode M2C's drain junction charges G while nothing sinks it | A keeper in off_driver: a switch gated by ON_N over a stack of long devices to VSSH, sixteen in series so that its current stays small at ff_hot |
 | The detectors' outputs float at power-up | D and DF have no hold current before IBIAS arrives | A small NMOS on each, gated by ON_N, holds it at VSSH while the channel is off |
 
+When the drawn channel's C_on grew to 14 x 14 um (see the note on the clamp strings), the replica, which is
+simulated from the schematic without the strings' well capacitance, kept a C_on of 9 x 9 um: with 14 x 14 um
+and 11 x 11 um its gate peaked at 6.1 V and 6.0 V at ff_hot over a second calibration (recal bench), against
+4.44 V with 9 x 9 um. Its settled V_GS, which calibration reads, does not depend on C_on.
+
 An n-well under the cascode's drain (so that its leakage went to a node other than G) was tried first and
 broke turn-on, because the well added capacitance on G.
 

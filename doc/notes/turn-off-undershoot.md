@@ -14,4 +14,4 @@ OUT at each deselect; the mux bench prints the lowest OUT during each break-befo
 
 A weak off boost was needed as well: with a strong M_off, G fell faster than a tap behind 10 kohm could
 follow, and the tap dipped by several hundred millivolts at turn-off. M_off is now 0.5 um / 2 um, which
-keeps the dip near 0.15 V while t_off stays far inside its limit.
+keeps the dip near 0.15 V in the schematic's design runs, while t_off stays far inside its limit.
