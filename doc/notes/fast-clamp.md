@@ -10,9 +10,14 @@ follower carried 270 nA at V_GS = 3.0 V and only 39 uA at 5.0 V at ff_hot; six w
 clamp into the boost node B instead made the settled V_GS depend on the input (3.1 V at 0 V in, 2.2 V at
 4 V in).
 
-Fix: six lvt diodes (4 um / 1 um) under an 8 um PMOS follower, switched to VSSH by an NMOS whose gate D is
-driven by a boost detector. The detector copies the reference current and is loaded by eight hold-current
-sinks, so D rises only while the boost runs. With a 2:1 load the detector left the clamp on at rest,
-because the copy sees 8 V across it and carries more than the reference; 4:1 left it on for more than
-1 us after the boost, which pulled the settled V_GS down. 8:1 turns it off within the boost's tail.
-Two thick diodes limit D to about two thresholds above VSSH.
+The first fix was six lvt diodes (4 um / 1 um) under an 8 um PMOS follower, switched to VSSH by an NMOS
+whose gate D was driven by a boost detector. The detector copies the reference current and is loaded by
+a multiple of the hold-current sink, so D rises only while the boost runs. With a 2:1 load the detector
+left the clamp on at rest, because the copy sees 8 V across it and carries more than the reference; 4:1
+left it on for more than 1 us after the boost, which pulled the settled V_GS down.
+
+The clamp now has four lvt diodes of 8 um / 1 um under a 16 um follower, sized for the peak of the boost
+at ff_cold, and its switch M21 has a detector of its own (the peak detector DF, loaded by 64 hold
+currents) with a buffer between VSSH and GND, so the fast clamp acts only near the peak and leaves the
+landing to the tracking clamp (see the note on the landing of the boost). Two thick diodes limit D and DF
+to about two thresholds above VSSH.

@@ -6,6 +6,10 @@ models. On the high-impedance nodes of the drivers (G, the clamp nodes) the tran
 122 uA, ... 977 uA) at reverse bias, which pulled S to -0.8 V at ss_cold. A DC sweep of a lone
 `diode_pw2dn` of 720 um2 shows the same values, so the model itself gives them in this ngspice.
 
-Fix: the wells are kept as their junction capacitance in the estimated wire loads of analog_switch and
-replica (0.4 pF from the switch's p-well to VDDH, 10 fF for the wells at G). Forward bias of the wells is
-checked from node voltages in the stress bench instead.
+Fix: no well diode is simulated. Forward bias of the wells is checked from node voltages in the stress
+bench instead. The schematic first carried the switch's p-well as an estimated 0.4 pF to VDDH, which was
+about five times its drawn size and was cut to 80 fF. The drawn channel now replaces every estimate with
+Magic's extraction, which counts the overlap of an isolated p-well on its deep n-well as wiring
+capacitance (about 20 fF for the switch's well of 15.5 um x 10.5 um) and has no junction capacitance for
+any isolated well, so the wells' real junction capacitance is larger than what the benches see. The
+replica, which stays schematic, keeps an estimated 80 fF from SREP to VDDH.
