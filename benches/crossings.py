@@ -334,8 +334,9 @@ def document(found, rows, runs, left, hold_benches, record):
     lines += ["Run", "---", ""]
     state = f"commit {record['commit']}" + " with uncommitted changes" * bool(record["changed"])
     lines += [
-        f"The figures come from one run of ``make crossings`` at {state} on {record['date']}, on the transistor",
-        f"schematic without mismatch. Each bench of a row ran once at each crossing, {len(runs)} runs in all, which",
+        f"The figures come from one run of ``make crossings`` at {state} on {record['date']}, with the sign-off",
+        f"configuration's netlists (the drawn channel extracted where it has a layout) and without mismatch. Each",
+        f"bench of a row ran once at each crossing, {len(runs)} runs in all, which",
         f"took {hours(record['cpu'])} of CPU time ({hours(record['wall'])} on {record['jobs']} cores)."]
     if hold_benches:
         lines += [f"The benches {', '.join(sorted(hold_benches))} take the hold code as a parameter, and are given the code",

@@ -78,9 +78,9 @@ planted layout fault.
 
 The code sweep of `doc/code_sweep.rst` gives the calibrated code at each corner and the drift of V_GS at a
 held code, and `doc/crossings.rst` gives every row at the crossings of the corners' ranges, misses
-included. The crossings were recorded at commit 542b9ee, on the schematic channel before its off follower,
-C_on and M_on took their present form, so they do not describe this circuit until `make crossings` is
-run again. The open items are listed in `signoff/pending`, which every sign-off run prints.
+included, from a run at commit 0b5549a with the extracted channels. Outside the corners, static_current
+is missed at ff_hot with low passives (0.601 uA; the row is stated at tt), and device_ratings is missed at
+every crossing, as at the corners. The open items are listed in `signoff/pending`, which every sign-off run prints.
 
 ## Use
 
@@ -95,7 +95,7 @@ The build also uses ngspice 45 with XSPICE, xschem, Icarus Verilog, Yosys and Op
 | `make check` | Runs the tests of the measurement scripts, then `signoff run` on every configuration in `signoff/` |
 | `make code-sweep` | Replica V_GS at every DAC code at every corner, with the calibrated code of each corner |
 | `make layout` | Draws analog_switch with `layout/analog_switch.tcl` in Magic and writes `build/layout/analog_switch.gds` |
-| `make crossings` | Runs the rows at the crossings that the corners leave out and writes `doc/crossings.rst` (about 3.5 CPU-hours, not part of CI) |
+| `make crossings` | Runs the rows at the crossings that the corners leave out and writes `doc/crossings.rst` (about 5 CPU-hours, not part of CI) |
 | `make logic`, `make flow` | The logic's self-checking bench, and the logic through the stock OpenROAD flow on sky130hd |
 
 `make` alone builds the leaf netlists from `xschem/`, compiles the logic for co-simulation and installs
