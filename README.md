@@ -67,7 +67,8 @@ plus system), against a budget of 200, and 29 minutes on 8 cores.
 One row is missed and stands on the pending list with its cause: `device_ratings`, on the extracted
 channel. The wells and wires of the floating clamp strings, which the schematic does not have, lag G and
 S on the edges and forward-bias a few junctions by up to 0.34 V beyond the 0.3 V that the stress bench
-allows (see `doc/notes/clamp-string-capacitance.md`). The row `model_t_on` waits for the Python model.
+allows. Three attempts are recorded in the note "Junction margins on the extracted channel"; the best,
+capacitors and well changes added to the extracted netlist, reached -0.082 V at ss_cold and is not drawn. The row `model_t_on` waits for the Python model.
 
 The drawn channel core has its own configuration, `signoff/analog_switch.toml`, which passes DRC in the
 kit's KLayout deck and in Magic's full rules, LVS, extraction, its area row (14659 um2 against 22500 um2)
