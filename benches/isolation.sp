@@ -18,7 +18,7 @@ vs1 SEL1_SRC 0 0
 
 .control
 save OUT TAP1 CAL_DONE DAC0 DAC1 DAC2 DAC3
-tran 5n 110u 0 50n
+tran 5n 90u 0 50n
 meas tran cal_done_us when v(cal_done)=0.8 rise=1
 let cal_end_us = cal_done_us*1e6
 meas tran code_b0 find v(dac0) at=64u
@@ -28,9 +28,9 @@ meas tran code_b3 find v(dac3) at=64u
 let code = (code_b0 gt 0.8) + 2*(code_b1 gt 0.8) + 4*(code_b2 gt 0.8) + 8*(code_b3 gt 0.8)
 print cal_end_us code
 
-* Two whole periods, once the select has settled
-meas tran out_pp pp v(out) from=90u to=110u
-meas tran tap_pp pp v(tap1) from=90u to=110u
+* One whole period, once the select and the tap's sine have settled
+meas tran out_pp pp v(out) from=80u to=90u
+meas tran tap_pp pp v(tap1) from=80u to=90u
 let off_isolation_db = 20*log10(out_pp/tap_pp)
 print off_isolation_db
 .endc

@@ -32,7 +32,8 @@ vs1 SEL1_SRC 0 pwl(0 0 73u 0 73.001u {vdd} 79u {vdd} 79.001u 0)
 save OUT CAL_DONE DAC0 DAC1 DAC2 DAC3 i(vih) i(vic0) i(vic1) i(vic2) i(vic3)
 + xmux.xch0.xswitch.g xmux.xch0.xswitch.s xmux.xch1.xswitch.g xmux.xch1.xswitch.s
 + xmux.xch2.xswitch.g xmux.xch2.xswitch.s xmux.xch3.xswitch.g xmux.xch3.xswitch.s
-tran 2n 96u 0 20n
+* A 50 ns max step moved settle_error_mv by 0.04 uV and bbm_gap_ns by 0.02 ns from 20 ns at ff_hot
+tran 2n 96u 0 50n
 
 * Check that calibration ended and print its code
 meas tran cal_done_us when v(cal_done)=0.8 rise=1

@@ -41,4 +41,9 @@ meas tran ron_0v find ron at=67u
 meas tran ron_4v find ron at=107u
 let ron_ratio = ron_max_ohm/ron_min_ohm
 print ron_ratio ron_0v ron_4v
+
+* Write the curve for the datasheet's plots
+set wr_singlescale
+set wr_vecnames
+wrdata ron_curve.txt v(out) ron
 .endc

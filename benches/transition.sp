@@ -40,4 +40,9 @@ let t_off_ns = (off_10-en_fall)*1e9
 let t_rise_ns = (on_90-on_10)*1e9
 let t_fall_ns = (off_10-off_90)*1e9
 print t_on_ns t_off_ns t_rise_ns t_fall_ns v_final
+
+* Write the edges for the datasheet's plots
+set wr_singlescale
+set wr_vecnames
+wrdata transition_edges.txt v(out) v(ch_en0)
 .endc

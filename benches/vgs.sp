@@ -50,4 +50,9 @@ print vgs_0v_drift_mv_us vgs_4v_drift_mv_us vgs_2v_drift_mv_us vgs_min_v vgs_spr
 * Peak and least over every edge from the first select on
 meas tran vgs_peak_v max vgs from=64u to=138.5u
 meas tran vgs_low_v min vgs from=64u to=138.5u
+
+* Write V_GS for the datasheet's plots
+set wr_singlescale
+set wr_vecnames
+wrdata vgs_trace.txt vgs
 .endc
