@@ -7,9 +7,10 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
-# sel is stable 100 ns before the sampling edge
-set_input_delay -clock clk -max 900 [get_ports {sel[*]}]
-set_input_delay -clock clk -min 0 [get_ports {sel[*]}]
+# sel is stable 100 ns before the sampling edge, and the trim inputs are
+# held from before the release of en
+set_input_delay -clock clk -max 900 [get_ports {sel[*] trim_load trim[*]}]
+set_input_delay -clock clk -min 0 [get_ports {sel[*] trim_load trim[*]}]
 
 # en and cmp are asynchronous and pass two-flop synchronizers, so only
 # their delay is bounded and no hold or removal check applies.
