@@ -21,6 +21,6 @@ ren EN_SRC EN 1k
 rs0 SEL0_SRC SEL0 1k
 rs1 SEL1_SRC SEL1 1k
 
-xctrl CLK EN SEL0 SEL1 CMP_OUT CH_EN0 CH_EN1 CH_EN2 CH_EN3 DAC0 DAC1 DAC2 DAC3 REP_EN CMP_EN CAL_DONE
+xctrl CLK EN SEL0 SEL1 CMP_OUT 0 0 0 0 0 CH_EN0 CH_EN1 CH_EN2 CH_EN3 DAC0 DAC1 DAC2 DAC3 REP_EN CMP_EN CAL_DONE
 + VDDL 0 trugate_ctrl_cosim
 ccal CAL_DONE 0 5f

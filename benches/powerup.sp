@@ -27,7 +27,7 @@ ren 0 EN 1k
 rs0 0 SEL0 1k
 rs1 0 SEL1 1k
 
-xctrl CLK EN SEL0 SEL1 CMP_OUT CH_EN0 CH_EN1 CH_EN2 CH_EN3 DAC0 DAC1 DAC2 DAC3 REP_EN CMP_EN CAL_DONE
+xctrl CLK EN SEL0 SEL1 CMP_OUT 0 0 0 0 0 CH_EN0 CH_EN1 CH_EN2 CH_EN3 DAC0 DAC1 DAC2 DAC3 REP_EN CMP_EN CAL_DONE
 + VDDL 0 trugate_ctrl_cosim
 ccal CAL_DONE 0 5f
 xmux TAP0 OUT VREF IBIAS CH_EN0 DAC0 DAC1 DAC2 DAC3 REP_EN CMP_EN CMP_OUT VDDH VDDH VSSH VDDL 0 trugate_one

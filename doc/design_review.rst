@@ -195,14 +195,18 @@ the extracted channel, which the README's results table lists in full.
    * - R20
      - The code is held after start-up, so V_GS drifts below 2.6 V if the die warms after a cold start.
      - serious
-     - Not fixed yet: background tracking of the code comes with the next part of the work.
-     - pending list (``recalibration``)
+     - After the search the replica and comparator wake every 512 clocks for a search bit's 18 clocks,
+       and the code moves one step toward VREF, held until the next select edge. A trim-load input
+       starts tracking from a given code.
+     - logic bench (``failures``) against a drifting comparator threshold; ``make tracking``, channel 0
+       at ss_hot from code 8 and at ss_cold from code 14, not run in full yet
    * - R21
      - SEL is decoded before it is registered, so a SEL edge in the setup window can turn two channels
        on for half a clock.
      - moderate
-     - Not fixed yet: SEL will be registered, then decoded, with the logic's next change.
-     - logic bench, when the case is added
+     - SEL is registered in two bits, decoded, and ANDed with a falling-edge copy of the decode, with
+       the select timing unchanged.
+     - logic bench (``failures``), SEL moved on and within 2 ns of the sampling edge
    * - R22
      - The replica's gate rose 0.55 to 0.77 V during power-up.
      - moderate

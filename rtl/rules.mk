@@ -3,7 +3,7 @@
 COSIM_IMAGE := $(BUILD)/cosim/trugate_ctrl.vvp
 SMOKE_DIR := $(BUILD)/cosim/smoke
 
-.PHONY: cosim cosim-smoke logic flow
+.PHONY: cosim cosim-smoke logic flow tracking
 
 all: cosim
 
@@ -27,3 +27,8 @@ logic:
 
 flow:
 	python3 flow/run_flow.py
+
+# Channel 0 tracking from the code calibrated at the other end of the temperature range, at both slow
+# corners. Each run simulates about 4.6 ms (an estimated 1 to 2 CPU-hours), so CI leaves it out.
+tracking: all layout
+	signoff sim signoff/trugate_mux.toml tracking --corner ss_hot,ss_cold

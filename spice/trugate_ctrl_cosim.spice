@@ -1,7 +1,7 @@
 * trugate_ctrl co-simulation wrapper
 
-.subckt trugate_ctrl_cosim CLK EN SEL0 SEL1 CMP_OUT CH_EN0 CH_EN1 CH_EN2 CH_EN3 DAC0 DAC1 DAC2 DAC3
-+ REP_EN CMP_EN CAL_DONE VDDL GND
+.subckt trugate_ctrl_cosim CLK EN SEL0 SEL1 CMP_OUT TRIM_LOAD TRIM0 TRIM1 TRIM2 TRIM3
++ CH_EN0 CH_EN1 CH_EN2 CH_EN3 DAC0 DAC1 DAC2 DAC3 REP_EN CMP_EN CAL_DONE VDDL GND
 
 * input cells
 xin_clk CLK GND GND VDDL VDDL clk_in sky130_fd_sc_hd__buf_2
@@ -9,14 +9,20 @@ xin_en EN GND GND VDDL VDDL en_in sky130_fd_sc_hd__buf_2
 xin_sel0 SEL0 GND GND VDDL VDDL sel0_in sky130_fd_sc_hd__buf_2
 xin_sel1 SEL1 GND GND VDDL VDDL sel1_in sky130_fd_sc_hd__buf_2
 xin_cmp CMP_OUT GND GND VDDL VDDL cmp_in sky130_fd_sc_hd__buf_2
+xin_trim_load TRIM_LOAD GND GND VDDL VDDL trim_load_in sky130_fd_sc_hd__buf_2
+xin_trim0 TRIM0 GND GND VDDL VDDL trim0_in sky130_fd_sc_hd__buf_2
+xin_trim1 TRIM1 GND GND VDDL VDDL trim1_in sky130_fd_sc_hd__buf_2
+xin_trim2 TRIM2 GND GND VDDL VDDL trim2_in sky130_fd_sc_hd__buf_2
+xin_trim3 TRIM3 GND GND VDDL VDDL trim3_in sky130_fd_sc_hd__buf_2
 
 * sense the inputs at half supply
-ain [%vd(clk_in GND) %vd(en_in GND) %vd(sel0_in GND) %vd(sel1_in GND) %vd(cmp_in GND)]
-+ [d_clk d_en d_sel0 d_sel1 d_cmp] cosim_in
+ain [%vd(clk_in GND) %vd(en_in GND) %vd(sel0_in GND) %vd(sel1_in GND) %vd(cmp_in GND)
++ %vd(trim_load_in GND) %vd(trim0_in GND) %vd(trim1_in GND) %vd(trim2_in GND) %vd(trim3_in GND)]
++ [d_clk d_en d_sel0 d_sel1 d_cmp d_trim_load d_trim0 d_trim1 d_trim2 d_trim3] cosim_in
 
 * Icarus runs the RTL
 * Vectors enter and leave MSB first, in the order of the module's ports.
-alogic [d_clk d_en d_sel1 d_sel0 d_cmp]
+alogic [d_clk d_en d_sel1 d_sel0 d_cmp d_trim_load d_trim3 d_trim2 d_trim1 d_trim0]
 + [d_ch_en3 d_ch_en2 d_ch_en1 d_ch_en0 d_dac3 d_dac2 d_dac1 d_dac0 d_rep_en d_cmp_en d_cal_done]
 + cosim_logic
 

@@ -29,7 +29,7 @@ rsel1 sel1_source sel1 1k
 vcmp cmp_source 0 pwl(0 0 10u 0 10.001u {vdd} 26u {vdd} 26.001u 0 41u 0 41.001u {vdd} 55u {vdd} 55.001u 0)
 rcmp cmp_source cmp_out 1k
 
-xctrl clk en sel0 sel1 cmp_out ch_en0 ch_en1 ch_en2 ch_en3 dac0 dac1 dac2 dac3 rep_en cmp_en cal_done
+xctrl clk en sel0 sel1 cmp_out 0 0 0 0 0 ch_en0 ch_en1 ch_en2 ch_en3 dac0 dac1 dac2 dac3 rep_en cmp_en cal_done
 + vddl 0 trugate_ctrl_cosim
 
 * loads

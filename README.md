@@ -6,7 +6,7 @@ common source S. A floating gate driver holds the gate about 3.0 V above S, so t
 flat over the 0 to 4 V input range, while the drivers idle at tens of nanoamperes. A MIM capacitor across
 each driver's current source (the boost) gives a large gate current only while the switch turns on or
 off. At enable, a 4-bit successive-approximation loop trims the drivers' hold current until a replica
-driver's gate-source voltage equals VREF.
+driver's gate-source voltage equals VREF, and the code then tracks VREF one step at a time.
 
 ```
  TAP0..3 ─[10k board]─┬─ IN ┌────────────── analog_switch ──────────────┐ OUT ─┬─ ADC 5 pF
@@ -18,7 +18,7 @@ driver's gate-source voltage equals VREF.
  CH_EN[k] (1.8 V) ──► level_shifter ── SH, ON/ON_N (VSSH..VDDL), OFF_N/OFF (VDDH..VDDH-3.5 V)
  IBIAS ─► bias_gen ─► hold_dac ◄─ DAC[3:0] ── NHOLD / PHOLD ─► every driver and the replica
  VREF ──────────────► comparator ◄── GREP ◄── replica (the channel's leaves at full size, IN = OUT = GND)
- CLK, EN, SEL[1:0] ─► trugate_ctrl (SystemVerilog) ─► CH_EN[3:0], DAC[3:0], REP_EN, CMP_EN ◄─ CMP_OUT
+ CLK, EN, SEL[1:0], TRIM ─► trugate_ctrl (SystemVerilog) ─► CH_EN[3:0], DAC[3:0], REP_EN, CMP_EN ◄─ CMP_OUT
 ```
 
 ## Results
@@ -98,6 +98,7 @@ The build also uses ngspice 45 with XSPICE, xschem, Icarus Verilog, Yosys and Op
 | `make layout` | Draws analog_switch with `layout/analog_switch.tcl` in Magic and writes `build/layout/analog_switch.gds` |
 | `make crossings` | Runs the rows at the crossings that the corners leave out and writes `doc/crossings.rst` (about 5 CPU-hours, not part of CI) |
 | `make logic`, `make flow` | The logic's self-checking bench, and the logic through the stock OpenROAD flow on sky130hd |
+| `make tracking` | Channel 0 at ss_hot and ss_cold, started from the code found at the other corner, over eight wakes (about 4.6 ms each, not part of CI) |
 
 `make` alone builds the leaf netlists from `xschem/`, compiles the logic for co-simulation and installs
 the pinned Python packages in `build/venv`.
@@ -112,6 +113,7 @@ the pinned Python packages in `build/venv`.
 | IBIAS | in | 1.0 uA | sunk into an NMOS diode to GND |
 | CLK | in | 1.8 V, 1 MHz | logic clock |
 | EN, SEL[1:0] | in | 1.8 V | EN low resets the logic and turns every channel off; SEL is sampled at each rising clock edge and must be stable 100 ns before it |
+| TRIM_LOAD, TRIM[3:0] | in | 1.8 V | a code to start from in place of the search, read two clocks after EN rises; tied to GND in every sign-off bench |
 | VDDH_CH0..3 | supply | 8.0 +/- 0.3 V | each channel's high supply, kept apart so that its current can be measured |
 | VDDH | supply | 8.0 +/- 0.3 V | shared blocks |
 | VSSH | supply | -1.5 +/- 0.1 V | devices at VSSH sit in one isolated p-well |
@@ -123,13 +125,22 @@ the pinned Python packages in `build/venv`.
 With EN low every channel is off, its S is shunted to GND and the replica and comparator are powered
 down. Two clocks after EN passes its synchronizer, the replica and the comparator are enabled; four clocks
 later the logic decides one DAC bit every 14 clocks, MSB first, and keeps a bit when the replica's gate is
-below VREF. Calibration ends at clock 62 after EN rises. The code is then held until EN falls, so you
-recalibrate by cycling EN, for example after a large change of temperature (see `doc/code_sweep.rst` for
-the drift at a held code).
+below VREF. Calibration ends at clock 62 after EN rises.
 
-After calibration SEL is sampled at each rising clock edge. A select of another channel turns every
-channel off at that edge and turns the new one on at the next falling edge, so there is half a clock of
-break-before-make. Settling is counted from the sampling edge.
+The code then follows the die's temperature. Every 512 clocks the replica and the comparator wake for 18
+clocks (a search bit's warm-up and slot), and the code is set to move one step toward VREF. The step is
+held until the next select of another channel and applied at its sampling edge, while every channel is
+off, so a channel that is on never sees its hold code move. The code settles into a one-step cycle around
+VREF. The first wake comes 574 clocks after EN. You can still recalibrate by cycling EN.
+
+With TRIM_LOAD high when EN rises, the search is skipped: the code starts at TRIM[3:0] at clock 2 and
+tracking runs from there. Hold TRIM_LOAD and TRIM steady from before EN rises until two clocks after.
+
+After calibration SEL is sampled at each rising clock edge into a register, and the channel enables are
+decoded from that register. A select of another channel turns every channel off at that edge and turns
+the new one on at the next falling edge, so there is half a clock of break-before-make. Settling is
+counted from the sampling edge. The logic's ports, timing and testbench are described in
+`doc/notes/logic.md`.
 
 ## Design files
 
