@@ -46,9 +46,12 @@ mux: all
 	signoff sim signoff/trugate_mux.toml mux --corner tt
 
 # Tests of the measurement scripts, then every sign-off configuration
+# Four runs at a time: on this 8-core machine eight parallel ngspice runs each took about 1.9 times the CPU
+# time of a run alone (transition bench at tt, 113 s against 59 s), and four took no more than one alone.
+SIGNOFF_JOBS ?= 4
 check: all layout
 	python -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
 
 # Replica V_GS at every DAC code, beside the calibrated code, at the slow and fast corners
 code-sweep: all
