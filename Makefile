@@ -64,6 +64,13 @@ code-sweep: all
 crossings: all layout
 	python3 benches/crossings.py
 
+# Datasheet table and plots from the last sign-off run of trugate_mux, made at RUN_COMMIT
+.PHONY: datasheet
+RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
+
+datasheet: python
+	python doc/datasheet.py $(BUILD)/signoff/trugate_mux $(RUN_COMMIT)
+
 clean:
 	rm -rf $(BUILD)
 

@@ -98,6 +98,7 @@ The build also uses ngspice 45 with XSPICE, xschem, Icarus Verilog, Yosys and Op
 | `make layout` | Draws analog_switch with `layout/analog_switch.tcl` in Magic and writes `build/layout/analog_switch.gds` |
 | `make crossings` | Runs the rows at the crossings that the corners leave out and writes `doc/crossings.rst` (about 5 CPU-hours, not part of CI) |
 | `make logic`, `make flow` | The logic's self-checking bench, and the logic through the stock OpenROAD flow on sky130hd |
+| `make datasheet` | Writes the datasheet's table and plots from the last sign-off run in `build/signoff/trugate_mux` |
 | `make tracking` | Channel 0 at ss_hot and ss_cold, started from the code found at the other corner, over eight wakes (about 4.6 ms each, not part of CI) |
 
 `make` alone builds the leaf netlists from `xschem/`, compiles the logic for co-simulation and installs
@@ -154,4 +155,4 @@ counted from the sampling edge. The logic's ports, timing and testbench are desc
 | `benches/` | ngspice decks of the specification's rows and their measurement scripts |
 | `signoff/` | The sign-off configuration, its copy of the locked limits, and the pending list |
 | `tests/` | Tests of the measurement scripts, with their inputs in `tests/cases/` |
-| `doc/` | Design review, code sweep, crossings, the layout's picture, the generator of the results table, and a note for each design failure met on the way |
+| `doc/` | The datasheet and its generator, design review, code sweep, crossings, the layout's picture, the generator of the results table, and a note for each design failure met on the way |
