@@ -61,6 +61,20 @@ code-sweep: all
 crossings: all layout
 	python3 benches/crossings.py
 
+# Model records for doc/model_records.rst: R_on at fine steps at every corner, V_GS over temperature at the
+# hold code, and the model bench at every corner. They gate nothing, so check does not call this.
+.PHONY: model-records
+
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
+
+model-records: all layout
+	signoff sim signoff/trugate_mux.toml model --corner $(MODEL_CORNERS) -j 2 --out $(BUILD)/signoff/model_records
+	signoff sim signoff/trugate_mux.toml model_sweep --corner $(MODEL_CORNERS) -j 2 --out $(BUILD)/signoff/model_ron
+	signoff sim signoff/trugate_mux.toml model_sweep --corner tt,ss_hot,ff_hot --at temp=-20,0,27,55,85 -j 2 \
+	  --out $(BUILD)/signoff/model_temperature
+	$(PYTHON_ENV)/bin/python doc/model_records.py $(BUILD)/signoff/model_ron $(BUILD)/signoff/model_temperature \
+	  $(BUILD)/signoff/model_records $$(git rev-parse --short HEAD)
+
 clean:
 	rm -rf $(BUILD)
 

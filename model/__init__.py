@@ -1,0 +1,1 @@
+"""trugate-mux channel model"""

@@ -68,7 +68,9 @@ One row is missed and stands on the pending list with its cause: `device_ratings
 channel. The wells and wires of the floating clamp strings, which the schematic does not have, lag G and
 S on the edges and forward-bias a few junctions by up to 0.34 V beyond the 0.3 V that the stress bench
 allows. Three attempts are recorded in the note "Junction margins on the extracted channel"; the best,
-capacitors and well changes added to the extracted netlist, reached -0.082 V at ss_cold and is not drawn. The row `model_t_on` waits for the Python model.
+capacitors and well changes added to the extracted netlist, reached -0.082 V at ss_cold and is not drawn. The row `model_t_on` was not measured in that run,
+because the Python model came later; `doc/model.rst` describes it and `doc/model_records.rst` gives its
+figures.
 
 The drawn channel core has its own configuration, `signoff/analog_switch.toml`, which passes DRC in the
 kit's KLayout deck and in Magic's full rules, LVS, extraction, its area row (14659 um2 against 22500 um2)
@@ -97,6 +99,7 @@ The build also uses ngspice 45 with XSPICE, xschem, Icarus Verilog, Yosys and Op
 | `make code-sweep` | Replica V_GS at every DAC code at every corner, with the calibrated code of each corner |
 | `make layout` | Draws analog_switch with `layout/analog_switch.tcl` in Magic and writes `build/layout/analog_switch.gds` |
 | `make crossings` | Runs the rows at the crossings that the corners leave out and writes `doc/crossings.rst` (about 5 CPU-hours, not part of CI) |
+| `make model-records` | Runs the Python model at every corner, R_on at fine input steps and V_GS over temperature at a held code, and writes `doc/model_records.rst` (about 10 CPU-minutes, not part of CI) |
 | `make logic`, `make flow` | The logic's self-checking bench, and the logic through the stock OpenROAD flow on sky130hd |
 
 `make` alone builds the leaf netlists from `xschem/`, compiles the logic for co-simulation and installs
@@ -142,5 +145,6 @@ break-before-make. Settling is counted from the sampling edge.
 | `tb/`, `flow/` | The logic's self-checking bench and its OpenROAD flow |
 | `benches/` | ngspice decks of the specification's rows and their measurement scripts |
 | `signoff/` | The sign-off configuration, its copy of the locked limits, and the pending list |
-| `tests/` | Tests of the measurement scripts, with their inputs in `tests/cases/` |
+| `model/` | The Python channel model and its command benches `model` and `model_sweep` (see `doc/model.rst`) |
+| `tests/` | Tests of the measurement scripts and the model, with their inputs in `tests/cases/`, and the planted faults |
 | `doc/` | Design review, code sweep, crossings, the layout's picture, the generator of the results table, and a note for each design failure met on the way |
