@@ -148,8 +148,14 @@ The model takes the level shifter's delay from the boost fixture as it is, so it
 and output part of the turn-on. The boost fixture holds the gate at one level, so the mirror's
 compliance over the gate's swing is not in the boost charge. When the boost falls short, the gate's slow
 phase is carried by the hold current at that level, which is higher than the real gate gets near its
-clamp: with the planted boost capacitor fault at ss_cold the model gave 766 ns to the transistors'
-377 ns. The turn-off time is not modelled; the bench prints the transistors' t_off only.
+clamp. In a run of ``signoff sim signoff/trugate_mux.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_cold``
+on a copy of commit e934216 with ``tests/faults/boost_cap_size.patch`` applied, the model gave 766 ns at
+ss_cold to the transistors' 377 ns. The turn-off time is not modelled; the bench prints the transistors'
+t_off only.
+
+For comparison, the transition bench (``signoff sim signoff/trugate_mux.toml transition --corner tt`` at
+commit e934216) gave t_on 52.3 ns and t_off 73.38 ns for the calibrated whole mux at code 13, against the
+model bench's 52.2 ns and 72.9 ns from its own transistor run at code 8.
 
 Records
 -------

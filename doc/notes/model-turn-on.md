@@ -2,7 +2,8 @@
 
 The model's first turn-on took its gate charge from a slow ramp of the forced gate (1 us, with the 20 pF
 load in place) and its boost from a fixture whose gate was held halfway between its off and on levels.
-Three failures came out of it.
+Three failures came out of it, in `signoff sim signoff/trugate_mux.toml model` runs of that first version,
+which was not committed.
 
 | Failure | Cause | Fix |
 |---|---|---|
