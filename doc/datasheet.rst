@@ -111,7 +111,9 @@ warm-up and slot), and the code is set to move one step toward VREF. The step is
 select of another channel and applied at its sampling edge, while every channel is off, so a channel that
 stays selected keeps its gate drive. The code settles into a one-step cycle around VREF. The first wake
 comes 574 clocks after EN rises. With TRIM_LOAD high when EN rises, the search is skipped, the code starts
-at TRIM[3:0] two clocks later, and tracking runs from there.
+at TRIM[3:0] two clocks later, and tracking runs from there. The record "Tracking from the other
+temperature end" shows tracking on transistors at ss_hot and ss_cold, started from the code found at the
+other end: the settled V_GS stays at 2.765 V or more, and the peak at 3.808 V or less.
 
 ::
 

@@ -159,4 +159,4 @@ counted from the sampling edge. The logic's ports, timing and testbench are desc
 | `signoff/` | The sign-off configuration, its copy of the locked limits, and the pending list |
 | `model/` | The Python channel model and its command benches `model` and `model_sweep` (see `doc/model.rst`) |
 | `tests/` | Tests of the measurement scripts and the model, with their inputs in `tests/cases/`, and the planted faults |
-| `doc/` | The datasheet and its generator, design review, code sweep, crossings, the layout's picture, the generator of the results table, and a note for each design failure met on the way |
+| `doc/` | The datasheet and its generator, the tracking runs, design review, code sweep, crossings, the layout's picture, the generator of the results table, and a note for each design failure met on the way |
