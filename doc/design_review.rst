@@ -199,7 +199,8 @@ the extracted channel, which the README's results table lists in full.
        and the code moves one step toward VREF, held until the next select edge. A trim-load input
        starts tracking from a given code.
      - logic bench (``failures``) against a drifting comparator threshold; ``make tracking``, channel 0
-       at ss_hot from code 8 and at ss_cold from code 14, not run in full yet
+       at ss_hot from code 8 and at ss_cold from code 14 at commit 711138c (record "Tracking from the
+       other temperature end"): settled V_GS at least 2.765 V, peak at most 3.808 V
    * - R21
      - SEL is decoded before it is registered, so a SEL edge in the setup window can turn two channels
        on for half a clock.
