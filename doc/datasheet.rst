@@ -139,6 +139,12 @@ from the logic's Icarus bench and its OpenROAD flow. The run is named in the tab
 
 .. include:: datasheet_rows.rst
 
+The switch's sampled thermal noise on the 5 pF capacitor is an estimate from ``.noise`` of a resistor
+equal to the channel's DC on-resistance at 2 V in, behind the silent 10 kohm board resistor: 1.95 uV rms
+at ff_cold to 3.04 uV rms at ss_hot (2.46 uV rms at tt), from the model bench of the same run.
+``.noise`` through the switch transistors themselves reads nan at tt and the cold corners with this kit,
+so it is not used. ngspice's devices are silent in transient, so no transient figure carries noise.
+
 The row ``device_ratings`` is missed and stays on the pending list with three recorded attempts (see the
 note "Junction margins on the extracted channel").
 

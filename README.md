@@ -23,8 +23,8 @@ driver's gate-source voltage equals VREF, and the code then tracks VREF one step
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/trugate_mux.toml` at commit fb09abd (the
-CI run of that commit), at the five corners tt (27 C), ss_cold and ff_cold (-20 C), ss_hot and ff_hot
+The figures below come from one run of `signoff run signoff/trugate_mux.toml` at commit 93ef04f (a
+clean clone's `bash .ci/run` at that commit), at the five corners tt (27 C), ss_cold and ff_cold (-20 C), ss_hot and ff_hot
 (85 C), each with its own supplies and passives, and over 20 mismatch seeds at tt for the two mismatch
 rows. Every channel in these benches is the extraction of the drawn analog_switch (capacitance only),
 inside the whole mux or its one- and two-channel tops. The replica, the level shifters, the bias, the
@@ -32,14 +32,15 @@ DAC and the comparator have no layout and are simulated from their schematics, s
 transistor row as "schematic" in the column "Netlist". "At tt" is the
 typical figure and "Worst" the worst over every corner of the row. The logic rows come from the logic's
 Icarus bench and its OpenROAD flow, which no transistor corner bears on. The table is printed by
-`python3 doc/results_table.py` from the run's `spec/values.csv`. That CI run took 198.0 CPU-minutes (user
-plus system), against a budget of 200, and 29 minutes on 8 cores.
+`python3 doc/results_table.py` from the run's `spec/values.csv`. That run took 123.3 CPU-minutes (user plus
+system), against a budget of 200, at four runs at a time on 8 cores; a second sign-off ran on the same
+machine during its last half, so the figure is higher than the run alone would give.
 
 | Row | Limit | At tt | Worst, where | Status | Netlist |
 |---|---|---|---|---|---|
 | function_tt | ≥ 4 channels | 4 | 4, tt | met | schematic |
 | function | ≥ 4 channels | 4 | 4, tt | met | schematic |
-| settle | ≤ 1 mV | 0.5455 | 0.7849, ff_hot | met | schematic |
+| settle | ≤ 1 mV | 0.5465 | 0.7849, ff_hot | met | schematic |
 | break_before_make | ≥ 10 ns | 493.3 | 469.4, ss_hot | met | schematic |
 | static_current | ≤ 0.5 uA | 0.3127 | 0.3127, tt | met | schematic |
 | ron_max | ≤ 200 ohm | 74.59 | 93.34, ss_hot | met | schematic |
@@ -48,29 +49,31 @@ plus system), against a budget of 200, and 29 minutes on 8 cores.
 | t_off | ≤ 250 ns | 73.38 | 79.4, ss_hot | met | schematic |
 | vgs_settled | ≥ 2.6 V | 2.961 | 2.937, ff_hot | met | schematic |
 | vgs_peak | ≤ 5 V | 4.063 | 4.559, ff_cold | met | schematic |
-| vgs_settled_mismatch | ≥ 2.6 V | none | 2.762, tt sample 10 | met | schematic |
-| vgs_peak_mismatch | ≤ 5 V | none | 4.1, tt sample 19 | met | schematic |
+| vgs_settled_mismatch | ≥ 2.6 V | none | 2.787, tt sample 5 | met | schematic |
+| vgs_peak_mismatch | ≤ 5 V | none | 4.129, tt sample 13 | met | schematic |
 | tap_current | ≤ 5 nA | 1.332 | 1.955, ss_cold | met | schematic |
 | device_ratings | ≥ 0 V | -0.315 | -0.3403, ss_cold | missed | schematic |
 | start_up | ≤ 0.3 V | 0.2003 | 0.2308, ss_hot | met | schematic |
-| off_isolation | ≤ -70 dB | -95.74 | -95.54, ff_hot | met (stretch) | schematic |
+| off_isolation | ≤ -70 dB | -95 | -94.05, ss_cold | met (stretch) | schematic |
 | ron_stretch | ≤ 120 ohm | 74.59 | 93.34, ss_hot | met (stretch) | schematic |
-| model_t_on | ≤ 15 % | none | none | not measured | none |
+| model_t_on | ≤ 15 % | 3.227 | 6.725, ss_hot | met | schematic |
 | logic_bench | ≤ 0 | 0 | 0, tt | met | configured |
 | logic_reset | ≤ 0 | 0 | 0, tt | met | configured |
 | calibration_clocks | ≤ 64 clocks | 62 | 62, tt | met | configured |
 | flow_violations | ≤ 0 | 0 | 0, tt | met | configured |
-| flow_setup_slack | ≥ 0 ns | 97.03 | 97.03, tt | met | configured |
-| flow_hold_slack | ≥ 0 ns | 0.1108 | 0.1108, tt | met | configured |
+| flow_setup_slack | ≥ 0 ns | 96.11 | 96.11, tt | met | configured |
+| flow_hold_slack | ≥ 0 ns | 0.1083 | 0.1083, tt | met | configured |
 | replica_reenable_peak | ≤ 5 V | 3.538 | 4.436, ff_hot | met | schematic |
+| model_t_on_settled | ≤ 250 ns | 50.53 | 57.99, ss_hot | met | schematic |
 
 One row is missed and stands on the pending list with its cause: `device_ratings`, on the extracted
 channel. The wells and wires of the floating clamp strings, which the schematic does not have, lag G and
 S on the edges and forward-bias a few junctions by up to 0.34 V beyond the 0.3 V that the stress bench
 allows. Three attempts are recorded in the note "Junction margins on the extracted channel"; the best,
-capacitors and well changes added to the extracted netlist, reached -0.082 V at ss_cold and is not drawn. The row `model_t_on` was not measured in that run,
-because the Python model came later; `doc/model.rst` describes it and `doc/model_records.rst` gives its
-figures.
+capacitors and well changes added to the extracted netlist, reached -0.082 V at ss_cold and is not drawn. The model agrees with the
+transistors' turn-on within 1.6 to 6.7 % (row `model_t_on`); `doc/model.rst` describes it. The four
+planted faults (boost delay capacitor, boost capacitor size, tracking step, switch gate via) were each
+caught in that run. `doc/datasheet.rst` gives every row with its source and the datasheet's curves.
 
 The drawn channel core has its own configuration, `signoff/analog_switch.toml`, which passes DRC in the
 kit's KLayout deck and in Magic's full rules, LVS, extraction, its area row (14659 um2 against 22500 um2)
