@@ -88,6 +88,10 @@ included, from a run at commit 0b5549a with the extracted channels. Outside the 
 is missed at ff_hot with low passives (0.601 uA; the row is stated at tt), and device_ratings is missed at
 every crossing, as at the corners. The open items are listed in `signoff/pending`, which every sign-off run prints.
 
+`signoff run --release -j 4 signoff/trugate_mux.toml` ran once at commit 9035df1 and ended in `SIGNOFF FAIL
+trugate_mux`: the lock and the three planted faults passed, and the spec check failed on device_ratings
+(24 of 25 items passed), the one row that stands open with three recorded attempts.
+
 ## Use
 
 You need the sign-off command `signoff`, installed on the design machine. Only a last line of
