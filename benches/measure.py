@@ -9,8 +9,9 @@ class MeasureError(Exception):
     """The waveform file is missing, garbled, or lacks what is measured."""
 
 
-def load_table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+def load_table(path, rising=True):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name. A transient's time
+    must rise; a DC sweep's first column need not (rising=False)."""
     try:
         with open(path) as stream:
             names = stream.readline().split()
@@ -22,7 +23,7 @@ def load_table(path):
     if not np.all(np.isfinite(rows)):
         raise MeasureError(f"{path} holds values that are not finite")
     table = {name.lower(): rows[:, index] for index, name in enumerate(names)}
-    if np.any(np.diff(table[names[0].lower()]) <= 0):
+    if rising and np.any(np.diff(table[names[0].lower()]) <= 0):
         raise MeasureError(f"{path}: time does not rise")
     return table
 

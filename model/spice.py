@@ -2,9 +2,13 @@
 
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
 
 
 class SimulationError(Exception):
@@ -62,18 +66,11 @@ def printed(output, name):
 
 
 def table(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by lower-case name."""
+    """Columns of a wrdata file, by lower-case name, with the bench measurements' own reader."""
     try:
-        with open(path) as stream:
-            names = stream.readline().split()
-            rows = np.loadtxt(stream, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise SimulationError(f"can't read {path}: {error}") from None
-    if not names or rows.size == 0 or rows.shape[1] != len(names):
-        raise SimulationError(f"{path} has {rows.shape[1] if rows.size else 0} columns for {len(names)} names")
-    if not np.all(np.isfinite(rows)):
-        raise SimulationError(f"{path} holds values that are not finite")
-    return {name.lower(): rows[:, index] for index, name in enumerate(names)}
+        return measure.load_table(path, rising=False)
+    except measure.MeasureError as error:
+        raise SimulationError(str(error)) from None
 
 
 def column(columns, name):
