@@ -1,11 +1,11 @@
 Channel model
 =============
 
-The Python package ``model/`` predicts one channel's on-resistance, turn-on time, tap error and sampled
-thermal noise from a few block fixtures that it simulates itself at the corner being judged. It is run
-as the command bench ``model`` of ``signoff/trugate_mux.toml``, which also runs a short turn-on of the
-transistors and prints the model's error against it (row ``model_t_on``, at most 15 % at every
-corner). The figures of a run are listed in ``doc/model_records.rst``.
+The Python package ``model/`` predicts one channel's on-resistance, turn-on and turn-off times, tap error
+and sampled thermal noise from a few block fixtures that it simulates itself at the corner being judged.
+It is run as the command bench ``model`` of ``signoff/trugate_mux.toml``, which also runs a short turn-on
+and turn-off of the transistors and prints the model's errors against them (row ``model_t_on`` of the
+specification, and the own row ``model_t_off``, each at most 15 % at every corner). The figures of a run are listed in ``doc/model_records.rst``.
 
 The bench simulates the extracted analog_switch with the schematics of level_shifter, bias_gen and
 hold_dac, through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, at the fixed hold code 8 (the code of the
@@ -41,6 +41,17 @@ Fixtures
    * - boost
      - The select edge into the level shifter, the gate held at half the hold V_GS, IN and OUT at GND
      - The level shifter's delay to ON, and the charge that the boost and then the hold current deliver
+   * - release
+     - The select falling, with the gate held at three states: the on state (G and S at their on levels),
+       half the hold V_GS above a grounded S, and halfway between the two; IN and OUT held at S
+     - The charge that the drivers and clamps take out of the gate after the select falls, at each
+       held gate level
+   * - drain
+     - The select low, so that the shunt holds S down; IN behind the tap's 50 ohm; OUT held at 0, 1 and
+       2 V and at its on level; the gate forced from its on to its off level in 20 ns, and once more in
+       40 ns at OUT's on level
+     - The gate's charge against its level, and the current that the channel draws from OUT against the
+       gate's level and OUT's
    * - turn_on
      - The select edge, the transition load with 20 pF, the gate free
      - The transistors' t_on and t_off (the reference, not a model input)
@@ -78,6 +89,27 @@ OUT's settled level from the states fixture (``t_on_settled_model_ns``, own row
 boost leaves the gate short, because the gate then creeps on its hold current for microseconds and OUT
 has not settled 5.9 us after the select.
 
+The turn-off time runs from CH_EN falling through 0.8 V until OUT falls to 10 % of its on level, as the
+transition bench takes it. Two states describe it: the charge Q taken out of the gate since the select
+fell, and V_OUT. The drain fixture's two ramps at OUT's on level give the gate's capacitance apart from
+what its clamps and drivers carry at rest: at one gate level the fast ramp takes C s - I_rest out of the
+gate and the slow one C s / 2 - I_rest, so C s / 2 is their difference, and Q(V_G) is the integral of C
+from the on level down. The release fixture gives the current I_rel(t, V_G) that the drivers and clamps
+take out of the gate at each held level; it rises with the gate's level, because the off driver's output
+device and the clamps carry more the higher the gate stands above VSSH and S, and it is interpolated at
+the gate's level. The drain fixture also gives the current I_ch(V_G, V_OUT) that the channel draws from
+OUT through the OUT-side device into the shunt (or, while the gate is still high, feeds into OUT from the
+tap). Then
+
+.. math::
+
+   \frac{dQ}{dt} = I_{rel}(t, V_G(Q)), \qquad
+   C_L \frac{dV_{OUT}}{dt} = -\frac{V_{OUT}}{R_L} - I_{ch}(V_G(Q), V_{OUT})
+
+from Q = 0 and V_OUT at its on level from the states fixture. The level shifter's delay is inside
+I_rel, which stays near zero until the off driver starts. The gate's charge is tabled with OUT held at
+its on level, so the small charge that S and OUT move through the gate as they fall is left out.
+
 The tap error is the largest DC tap current of the tap fixture times the 10 kohm board resistor.
 
 The sampled thermal noise of the switch is an estimate. Series resistors into a capacitor leave kT/C on
@@ -112,9 +144,15 @@ Figures
    * - t_on_settled_model_ns
      - model
      - Time to 90 % of OUT's settled level
+   * - t_off_error_pct
+     - model and transistors
+     - abs(t_off_model - t_off_transistors) / t_off_transistors x 100
+   * - t_off_model_ns, release_charge_pc
+     - model
+     - t_off, and the charge taken out of the gate by then
    * - transistor_t_on_ns, transistor_t_off_ns
      - transistors
-     - The bench's own turn-on run, at the hold code 8
+     - The bench's own turn-on and turn-off run, at the hold code 8
    * - gate_charge_pc, boost_charge_pc
      - model
      - Gate charge that brings OUT to 90 % without the load capacitor, and the boost's charge at t_on
@@ -150,8 +188,10 @@ compliance over the gate's swing is not in the boost charge. When the boost fall
 phase is carried by the hold current at that level, which is higher than the real gate gets near its
 clamp. In a run of ``signoff sim signoff/trugate_mux.toml model --corner tt,ss_cold,ss_hot,ff_hot,ff_cold``
 on a copy of commit e934216 with ``tests/faults/boost_cap_size.patch`` applied, the model gave 766 ns at
-ss_cold to the transistors' 377 ns. The turn-off time is not modelled; the bench prints the transistors'
-t_off only.
+ss_cold to the transistors' 377 ns. The turn-off model tables the drain between 2 V and OUT's on level
+at those two levels alone, where the channel is still well on; a run at every corner that also held OUT
+at 3 and 4 V moved t_off by at most 1.4 %. How the turn-off model came to its form is in the note
+"Turn-off model against the transistors".
 
 For comparison, the transition bench (``signoff sim signoff/trugate_mux.toml transition --corner tt`` at
 commit e934216) gave t_on 52.3 ns and t_off 73.38 ns for the calibrated whole mux at code 13, against the

@@ -18,6 +18,7 @@ RON_RATIO = 1.10
 VGS_MIN = 2.6
 T_ON_MAX = 250.0
 T_ON_ERROR = 15.0
+T_OFF_ERROR = 15.0
 SHOWN_INPUTS = np.arange(0.0, 4.01, 0.25)
 
 
@@ -67,24 +68,30 @@ def main():
            "temp=-20,0,27,55,85`` (V_GS over temperature).", ""]
 
     # Model bench at the sign-off corners
-    out += ["Turn-on and the other figures", "-----------------------------", "",
+    out += ["Transition times and the other figures", "--------------------------------------", "",
             "The model's t_on is taken exactly as the transition bench takes it (CH_EN through 0.8 V to OUT at 90 % "
-            "of its", "level 5.9 us later). The transistor figure comes from the model bench's own turn-on run at the "
-            "same code.", "The noise is an estimate from .noise, as the model page explains.", ""]
+            "of its", "level 5.9 us later), and its t_off from CH_EN falling through 0.8 V to OUT at 10 % of its on "
+            "level. The", "transistor figures come from the model bench's own run of the transistors at the same code. "
+            "The noise", "is an estimate from .noise, as the model page explains.", ""]
     rows = []
     for corner in CORNERS:
         folder = model_run / "model" / corner
         values = {name: printed(folder, name) for name in
                   ("t_on_model_ns", "transistor_t_on_ns", "t_on_error_pct", "t_on_settled_model_ns",
-                   "transistor_t_off_ns", "tap_error_uv", "noise_estimate_uv_rms")}
+                   "t_off_model_ns", "transistor_t_off_ns", "t_off_error_pct", "tap_error_uv",
+                   "noise_estimate_uv_rms")}
         rows.append([corner] + [f"{values[name]:.4g}" for name in values])
         if values["t_on_error_pct"] > T_ON_ERROR:
             misses.append(f"model against transistors at {corner}: {values['t_on_error_pct']:.3g} % "
                           f"(at most {T_ON_ERROR:g} %)")
+        if values["t_off_error_pct"] > T_OFF_ERROR:
+            misses.append(f"model's t_off against transistors at {corner}: {values['t_off_error_pct']:.3g} % "
+                          f"(at most {T_OFF_ERROR:g} %, own row model_t_off)")
         if values["t_on_settled_model_ns"] > T_ON_MAX:
             misses.append(f"model's t_on to the settled level at {corner}: {values['t_on_settled_model_ns']:.4g} ns")
     out += table(["Corner", "t_on, model (ns)", "t_on, transistors (ns)", "Error (%)", "t_on to settled OUT, "
-                  "model (ns)", "t_off, transistors (ns)", "Tap error (uV)", "Noise estimate (uV rms)"], rows)
+                  "model (ns)", "t_off, model (ns)", "t_off, transistors (ns)", "Error (%)", "Tap error (uV)",
+                  "Noise estimate (uV rms)"], rows)
 
     # On-resistance at fine steps
     out += ["On-resistance over the input", "----------------------------", "",
@@ -131,9 +138,9 @@ def main():
 
     out += ["Misses", "------", ""]
     if misses:
-        out += ["These figures miss the specification's limit:", ""] + [f"- {miss}" for miss in misses] + [""]
+        out += ["These figures miss the specification's limit or an own row's:", ""] + [f"- {miss}" for miss in misses] + [""]
     else:
-        out += ["No figure on this page misses the specification's limit.", ""]
+        out += ["No figure on this page misses the specification's limit or the own row's.", ""]
     Path("doc/model_records.rst").write_text("\n".join(out))
     print(f"model_records: {len(misses)} misses written to doc/model_records.rst")
 

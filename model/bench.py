@@ -21,6 +21,12 @@ RAMP_SECONDS = 20e-9
 RAMP_HOLD = 5e-9
 BOOST_STOP = EDGE + FINAL_AFTER
 
+# Turn-off fixtures: the select falls 50 ns into a 300 ns release run; the gate is forced down in 20 ns and
+# in 40 ns, about as fast as the off driver takes it (close to 30 ns at tt)
+RELEASE_EDGE = 50e-9
+RELEASE_STOP = RELEASE_EDGE + 250e-9
+DRAIN_SECONDS = 20e-9
+
 
 class BenchError(Exception):
     pass
@@ -114,6 +120,38 @@ def model_turn_on(corner, code):
     return result, levels, held
 
 
+def release_holds(levels, held):
+    """The release fixture's held states, as (gate, source): the on state, the boost fixture's gate at half
+    the hold V_GS above a grounded S, and halfway between them, the way the gate and S fall together."""
+    top = (levels["gate_on"], levels["source_on"])
+    bottom = (held, 0.0)
+    middle = (0.5 * (top[0] + bottom[0]), 0.5 * (top[1] + bottom[1]))
+    return [bottom, middle, top]
+
+
+def model_turn_off(corner, code, levels, held):
+    """The model's t_off: the drivers' and clamps' charge out of the gate from the release fixture, and the
+    gate's charge and the channel's drain on OUT against the gate's level from the drain fixture, starting
+    from OUT's on level."""
+    holds = release_holds(levels, held)
+    corner.run("release", fixtures.release_deck(code, holds, RELEASE_EDGE, RELEASE_STOP))
+    wave = corner.table("release.txt")
+    _, taken = transition.release(spice.column(wave, "time"), spice.column(wave, "v(en)"),
+                                  [spice.column(wave, f"gate_current{index}") for index in range(len(holds))],
+                                  [gate for gate, _ in holds], 0.8)
+
+    gate_start, gate_stop, out_on = levels["gate_on"], levels["gate_off"], levels["out_on"]
+    corner.run("drain", fixtures.drain_deck(code, gate_start, gate_stop, out_on, DRAIN_SECONDS, RAMP_HOLD))
+    ramps = corner.table("drain.txt")
+    drain_levels = fixtures.drain_levels(out_on)
+    reference = drain_levels.index(round(out_on, 4))
+    drain = transition.gate_drain(spice.column(ramps, "time"), gate_start, gate_stop, RAMP_HOLD, DRAIN_SECONDS,
+                                  drain_levels,
+                                  [spice.column(ramps, f"drain_drain{index}") for index in range(len(drain_levels))],
+                                  spice.column(ramps, f"removed_drain{reference}"), spice.column(ramps, "removed_slow"))
+    return transition.turn_off(taken, drain, out_on, fixtures.LOAD_OHM, fixtures.LOAD_FARAD)
+
+
 def transistor_turn_on(corner, code):
     """t_on and t_off of the transistors, each from CH_EN through 0.8 V, as the transition bench takes them.
     A time that the run does not reach is None."""
@@ -195,8 +233,12 @@ def main():
         if times["on"] is not None:
             figures["transistor_t_on_ns"] = times["on"] * 1e9
             figures["t_on_error_pct"] = transition.error_pct(model.total, times["on"])
+        off = model_turn_off(corner, HOLD_CODE, levels, held)
+        figures["t_off_model_ns"] = off.time * 1e9
+        figures["release_charge_pc"] = off.charge * 1e12
         if times["off"] is not None:
             figures["transistor_t_off_ns"] = times["off"] * 1e9
+            figures["t_off_error_pct"] = transition.error_pct(off.time, times["off"])
         figures["final_out_v"] = model.final
         figures["settled_out_v"] = model.settled
         figures["transistor_final_out_v"] = final

@@ -21,6 +21,10 @@ SAMPLE_FARAD = 5e-12
 # Pair fit: IN and OUT held apart by this much while G is forced
 PAIR_DROP = 0.05
 
+# OUT levels at which the channel's drain is tabled for the turn-off; OUT's on level is added to them. Between
+# 2 V and the on level the table is coarse: the channel is still well on there, and its drain nearly linear
+DRAIN_LEVELS = (0.0, 1.0, 2.0)
+
 
 def code_bits(code):
     if not 0 <= code <= 15:
@@ -137,6 +141,13 @@ def edge_source(name, node_name, start, falls=None):
             f"xb{name} {name}_SRC 0 0 VDDL VDDL {node_name} sky130_fd_sc_hd__buf_2"]
 
 
+def fall_source(name, node_name, falls):
+    """A deselect edge as the logic gives it: high from the start, then a 1 ns fall into a kit buffer."""
+    wave = f"pwl(0 {{vdd}} {falls:g} {{vdd}} {falls + 1e-9:g} 0)"
+    return [f"v{name} {name}_SRC 0 {wave}",
+            f"xb{name} {name}_SRC 0 0 VDDL VDDL {node_name} sky130_fd_sc_hd__buf_2"]
+
+
 def boost_deck(code, gate_level, start, stop):
     """The on driver's boost into the gate held at gate_level, with IN and OUT at GND."""
     circuit = supplies(code) + edge_source("en", "EN", start) + [
@@ -148,6 +159,56 @@ def boost_deck(code, gate_level, start, stop):
                f"tran 0.1n {stop:g} 0 5n",
                "let gate_current = i(vg)",
                "wrdata boost.txt v(en) v(xboost.on) gate_current"]
+    return circuit, control
+
+
+def release_deck(code, holds, falls, stop):
+    """The drivers' and clamps' pull on the gate as the select falls, for one channel at each held state:
+    holds gives (gate, source) pairs, with IN and OUT held at the source level. The on driver's hold
+    current stops, its boost capacitor swings back and the off driver takes charge out."""
+    circuit = supplies(code) + fall_source("en", "EN", falls)
+    saves, lets, columns = ["EN"], [], ["v(en)"]
+    for index, (gate, source) in enumerate(holds):
+        name = f"release{index}"
+        circuit += [f"vin{index} IN{index} 0 {source:.6g}", f"vout{index} OUT{index} 0 {source:.6g}",
+                    channel(name, f"IN{index}", f"OUT{index}", "EN"), f"vg{index} {node(name, 'g')} 0 {gate:.6g}"]
+        saves.append(f"vg{index}#branch")
+        lets.append(f"let gate_current{index} = i(vg{index})")
+        columns.append(f"gate_current{index}")
+    control = ["save " + " ".join(saves), f"tran 0.1n {stop:g} 0 2n", *lets, "wrdata release.txt " + " ".join(columns)]
+    return circuit, control
+
+
+def drain_levels(out_on):
+    """The OUT levels of the drain fixture: the fixed ones, and OUT's on level, where the gate is also
+    tabled."""
+    return tuple(sorted(set(DRAIN_LEVELS) | {round(out_on, 4)}))
+
+
+def drain_deck(code, gate_start, gate_stop, out_on, fast, hold=5e-9):
+    """With the select low, so that the shunt holds S down, the gate of one channel for each OUT level is
+    forced from its on level to its off level in fast seconds, about as fast as the off driver takes it,
+    with OUT held at that level and IN behind the tap's source resistance: the current that the channel
+    draws from OUT at each gate level. One more channel, with OUT at its on level, has its gate forced
+    down in twice that time; the two ramps at that level part the current that the gate's capacitance
+    takes from the current that its clamps and drivers carry at rest."""
+    def ramp(seconds):
+        return (f"dc {gate_start:.6g} pwl(0 {gate_start:.6g} {hold:g} {gate_start:.6g} "
+                f"{hold + seconds:g} {gate_stop:.6g})")
+
+    levels = drain_levels(out_on)
+    circuit = supplies(code) + ["ven EN 0 0", f"vts TS 0 {TAP_VOLTAGE:g}"]
+    saves, lets, columns = [], [], []
+    ramps = [(f"drain{index}", level, fast) for index, level in enumerate(levels)] + [("slow", out_on, 2 * fast)]
+    for name, level, seconds in ramps:
+        circuit += [f"rts_{name} TS IN_{name} {SOURCE_OHM:g}", f"vout_{name} OUT_{name} 0 {level:.6g}",
+                    channel(name, f"IN_{name}", f"OUT_{name}", "EN"),
+                    f"vg_{name} {node(name, 'g')} 0 {ramp(seconds)}"]
+        saves += [f"vg_{name}#branch", f"vout_{name}#branch"]
+        lets += [f"let removed_{name} = i(vg_{name})", f"let drain_{name} = -i(vout_{name})"]
+        columns += [f"removed_{name}", f"drain_{name}"]
+    control = ["save " + " ".join(saves), f"tran 0.05n {hold + 2 * fast + hold:g} 0 0.1n", *lets,
+               "wrdata drain.txt " + " ".join(columns)]
     return circuit, control
 
 

@@ -163,7 +163,7 @@ def step_demand(level=3.6, at=1e-18):
 
 def test_output_after_a_gate_step_relaxes_with_the_thevenin_constant():
     # V_s 3.6 V from a 4 V tap: R_th = 1 kohm x (1 - 0.9) = 100 ohm, so tau = 2 ns and t90 = tau ln 10
-    supply = transition.Boost(time=np.array([0.0, 1e-12, 1e-6]), charge=np.array([0.0, 1.0, 1.0]))
+    supply = transition.DriverCharge(time=np.array([0.0, 1e-12, 1e-6]), charge=np.array([0.0, 1.0, 1.0]))
     elapsed, final = transition.gate_time(supply, step_demand(), 4.0, 1e3, 20e-12, 1e-6)
     assert final == pytest.approx(3.6, rel=1e-4)
     assert elapsed == pytest.approx(2e-9 * math.log(10), rel=0.01)
@@ -173,7 +173,7 @@ def test_output_after_a_gate_step_relaxes_with_the_thevenin_constant():
 
 def test_output_waits_for_the_boost_to_deliver_the_gate_charge():
     # 1 pC in 100 ns, and OUT's quasi-static level steps once half of it is in
-    supply = transition.Boost(time=np.array([0.0, 100e-9, 1e-6]), charge=np.array([0.0, 1e-12, 1e-12]))
+    supply = transition.DriverCharge(time=np.array([0.0, 100e-9, 1e-6]), charge=np.array([0.0, 1e-12, 1e-12]))
     elapsed, _ = transition.gate_time(supply, step_demand(at=0.5e-12), 4.0, 1e3, 20e-12, 1e-6)
     assert elapsed == pytest.approx(50e-9 + 2e-9 * math.log(10), rel=0.01)
 
@@ -182,7 +182,7 @@ def test_a_gate_that_creeps_on_its_hold_current_takes_its_final_level_late():
     # OUT's quasi-static level rises 3.6 V per pC, the gate gets 1 uA, and the final level is taken at
     # 0.5 us. OUT lags its quasi-static level by about C R_L (1 - V_s / V_tap), 11 to 12 ns here, so the
     # final level is 1.760 V, and 90 % of it is reached at 0.440 us + 12 ns.
-    supply = transition.Boost(time=np.array([0.0, 1e-6]), charge=np.array([0.0, 1e-12]))
+    supply = transition.DriverCharge(time=np.array([0.0, 1e-6]), charge=np.array([0.0, 1e-12]))
     demand = transition.GateDemand(charge=np.array([0.0, 1e-12]), out=np.array([0.0, 3.6]))
     elapsed, final = transition.gate_time(supply, demand, 4.0, 1e3, 20e-12, 0.5e-6)
     assert final == pytest.approx(1.760, rel=0.003)
@@ -192,7 +192,7 @@ def test_a_gate_that_creeps_on_its_hold_current_takes_its_final_level_late():
 def test_a_late_final_level_hides_a_creeping_gate_that_the_settled_level_shows():
     # As in the creeping case, with the final level taken at 0.5 us but OUT settling at 3.6 V, which
     # 1 uA reaches 90 % of after about 0.9 us + 5 ns
-    supply = transition.Boost(time=np.array([0.0, 1e-6]), charge=np.array([0.0, 1e-12]))
+    supply = transition.DriverCharge(time=np.array([0.0, 1e-6]), charge=np.array([0.0, 1e-12]))
     demand = transition.GateDemand(charge=np.array([0.0, 1e-12]), out=np.array([0.0, 3.6]))
     result = transition.turn_on(0.0, 0.0, supply, demand, 4.0, 1e3, 20e-12, 0.5e-6, 3.6, limit=5e-6)
     assert result.total == pytest.approx(0.452e-6, rel=0.005)
@@ -200,19 +200,109 @@ def test_a_late_final_level_hides_a_creeping_gate_that_the_settled_level_shows()
 
 
 def test_output_that_never_gets_its_charge_fails():
-    supply = transition.Boost(time=np.array([0.0, 100e-9, 1e-6]), charge=np.array([0.0, 0.2e-12, 0.2e-12]))
+    supply = transition.DriverCharge(time=np.array([0.0, 100e-9, 1e-6]), charge=np.array([0.0, 0.2e-12, 0.2e-12]))
     with pytest.raises(transition.TransitionError):
         transition.gate_time(supply, step_demand(at=0.5e-12), 4.0, 1e3, 20e-12, 1e-6)
 
 
 def test_turn_on_adds_the_shifters_delay():
-    supply = transition.Boost(time=np.array([0.0, 100e-9, 1e-6]), charge=np.array([0.0, 1e-12, 1e-12]))
+    supply = transition.DriverCharge(time=np.array([0.0, 100e-9, 1e-6]), charge=np.array([0.0, 1e-12, 1e-12]))
     result = transition.turn_on(10e-9, 40e-9, supply, step_demand(at=0.5e-12), 4.0, 1e3, 20e-12, 1e-6, 3.6)
     assert result.shift == pytest.approx(30e-9)
     assert result.total == pytest.approx(30e-9 + 50e-9 + 2e-9 * math.log(10), rel=0.01)
     assert result.total_settled == pytest.approx(result.total, rel=1e-3)
     assert result.final == pytest.approx(3.6, rel=1e-4)
     assert result.demand_charge == pytest.approx(0.5e-12, rel=1e-6)
+
+
+# Turn-off
+
+def test_release_counts_from_the_select_fall_and_interpolates_between_held_levels():
+    # The select falls through 0.8 V at 10.556 ns; the held gates then give up 10 uA and 30 uA
+    table = spice.table(CASES / "release.txt")
+    currents = [table["gate_current0"], table["gate_current1"]]
+    start, taken = transition.release(table["time"], table["v(en)"], currents, [1.0, 3.0], 0.8)
+    assert start == pytest.approx(10e-9 + 1e-9 / 1.8, rel=1e-6)
+    assert taken.rate_at(50e-9, 1.0) == pytest.approx(10e-6, rel=1e-6)
+    assert taken.rate_at(50e-9, 3.0) == pytest.approx(30e-6, rel=1e-6)
+    assert taken.rate_at(50e-9, 2.0) == pytest.approx(20e-6, rel=1e-6)
+    # Above the highest held level that level's current holds; past the run the last current goes on
+    assert taken.rate_at(50e-9, 6.0) == pytest.approx(30e-6, rel=1e-6)
+    assert taken.rate_at(2e-6, 1.0) == pytest.approx(10e-6, rel=1e-6)
+    assert taken.rate_at(0.0, 1.0) == 0.0
+    assert taken.curves[0].charge_at(150e-9) - taken.curves[0].charge_at(50e-9) == pytest.approx(1e-12, rel=1e-6)
+    with pytest.raises(transition.TransitionError):
+        transition.release(table["time"], table["v(en)"], currents[:1], [1.0, 3.0], 0.8)
+    with pytest.raises(transition.TransitionError):
+        transition.release(table["time"], table["v(en)"], currents, [3.0, 1.0], 0.8)
+
+
+HOLD, FAST, GATE_ON, GATE_OFF = 5e-9, 20e-9, 6.0, -1.0
+
+
+def forced_ramps(capacitance, rest, drain, levels=(0.0, 2.0, 3.5)):
+    """The drain fixture's columns for a gate of a fixed capacitance that carries rest at rest, and a
+    channel that draws drain(gate, out) from OUT."""
+    time = np.linspace(0.0, HOLD + 2 * FAST + HOLD, 4001)
+    slew = (GATE_ON - GATE_OFF) / FAST
+    fast = np.where((time > HOLD) & (time < HOLD + FAST), capacitance * slew, 0.0) - rest
+    slow = np.where((time > HOLD) & (time < HOLD + 2 * FAST), capacitance * slew / 2, 0.0) - rest
+    gate = transition.forced_gate(time, GATE_ON, GATE_OFF, HOLD, FAST)
+    drains = [drain(gate, level) for level in levels]
+    return transition.gate_drain(time, GATE_ON, GATE_OFF, HOLD, FAST, levels, drains, fast, slow)
+
+
+def steady_release(current):
+    curve = transition.DriverCharge(time=np.array([0.0, 1e-6]), charge=np.array([0.0, current * 1e-6]))
+    return transition.DriverRelease(levels=np.array([GATE_OFF, GATE_ON]), curves=(curve, curve))
+
+
+def test_gate_charge_is_the_capacitance_alone_whatever_the_gate_carries_at_rest():
+    for rest in (0.0, 5e-6, -20e-6):
+        drain = forced_ramps(1e-12, rest, lambda gate, out: 0.0 * gate)
+        assert drain.charge[-1] == pytest.approx(7e-12, rel=1e-3)
+        assert drain.gate_at(3.5e-12) == pytest.approx(2.5, abs=0.01)
+
+
+def test_turn_off_with_the_channel_off_is_the_load_alone():
+    # tau = 1 kohm x 20 pF, and 90 to 10 % of the start takes tau ln 10
+    drain = forced_ramps(1e-12, 0.0, lambda gate, out: 0.0 * gate)
+    result = transition.turn_off(steady_release(0.0), drain, 3.5, 1e3, 20e-12)
+    assert result.time == pytest.approx(20e-9 * math.log(10), rel=0.005)
+
+
+def test_a_channel_that_conducts_to_the_shunt_adds_to_the_load():
+    # 1 mS from OUT to the shunt beside 1 kohm halves tau
+    drain = forced_ramps(1e-12, 0.0, lambda gate, out: 1e-3 * out + 0.0 * gate)
+    result = transition.turn_off(steady_release(0.0), drain, 3.5, 1e3, 20e-12)
+    assert result.time == pytest.approx(10e-9 * math.log(10), rel=0.005)
+
+
+def test_turn_off_waits_for_the_gate_to_pass_its_threshold():
+    # The channel feeds OUT its load's current until the gate falls through 2 V, which takes 4 pC out of
+    # 1 pF at 40 nA/ns, so 100 ns; then OUT falls on the load alone
+    drain = forced_ramps(1e-12, 0.0, lambda gate, out: np.where(gate > 2.0, -out / 1e3, 0.0))
+    result = transition.turn_off(steady_release(40e-6), drain, 3.5, 1e3, 20e-12)
+    assert result.time == pytest.approx(100e-9 + 20e-9 * math.log(10), rel=0.005)
+    assert result.charge == pytest.approx(40e-6 * result.time, rel=1e-3)
+
+
+def test_output_that_never_falls_fails():
+    drain = forced_ramps(1e-12, 0.0, lambda gate, out: np.where(gate > 2.0, -out / 1e3, 0.0))
+    with pytest.raises(transition.TransitionError):
+        transition.turn_off(steady_release(0.0), drain, 3.5, 1e3, 20e-12)
+
+
+def test_bad_drain_tables_fail():
+    time = np.linspace(0.0, HOLD + 2 * FAST + HOLD, 101)
+    flat = np.zeros(101)
+    with pytest.raises(transition.TransitionError):
+        transition.gate_drain(time, GATE_ON, GATE_OFF, HOLD, FAST, (2.0, 0.0), [flat, flat], flat, flat)
+    with pytest.raises(transition.TransitionError):
+        transition.gate_drain(time, GATE_OFF, GATE_ON, HOLD, FAST, (0.0, 2.0), [flat, flat], flat, flat)
+    with pytest.raises(transition.TransitionError):
+        transition.gate_drain(time[:50], GATE_ON, GATE_OFF, HOLD, FAST, (0.0, 2.0), [flat[:50]] * 2, flat[:50],
+                              flat[:50])
 
 
 def test_error_is_relative_to_the_transistors_in_either_direction():
