@@ -71,7 +71,8 @@ channel. The wells and wires of the floating clamp strings, which the schematic 
 S on the edges and forward-bias a few junctions by up to 0.34 V beyond the 0.3 V that the stress bench
 allows. Three attempts are recorded in the note "Junction margins on the extracted channel"; the best,
 capacitors and well changes added to the extracted netlist, reached -0.082 V at ss_cold and is not drawn. The model agrees with the
-transistors' turn-on within 1.6 to 6.7 % (row `model_t_on`); `doc/model.rst` describes it. The four
+transistors' turn-on within 1.6 to 6.7 % (row `model_t_on`) and, in the model records of 210d139, with
+their turn-off within 0.41 to 1.6 % (own row `model_t_off`); `doc/model.rst` describes it. The four
 planted faults (boost delay capacitor, boost capacitor size, tracking step, switch gate via) were each
 caught in that run. `doc/datasheet.rst` gives every row with its source and the datasheet's curves.
 
