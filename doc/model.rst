@@ -202,4 +202,4 @@ Records
 
 ``make model-records`` runs the model bench at every corner, R_on at 0.02 V steps at every corner, and V_GS
 over -20 to 85 C at a held code at the tt, ss and ff processes, and writes ``doc/model_records.rst`` with
-``doc/model_records.py``. It takes about 10 CPU-minutes and is not part of ``make check``.
+``doc/model_records.py``. At 210d139 it took 17 minutes of wall time at two runs at a time; it is not part of ``make check``.

@@ -23,7 +23,7 @@ driver's gate-source voltage equals VREF, and the code then tracks VREF one step
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/trugate_mux.toml` at commit 93ef04f (a
+The figures below come from one run of `signoff run signoff/trugate_mux.toml` at commit 5d5c0cd (a
 clean clone's `bash .ci/run` at that commit), at the five corners tt (27 C), ss_cold and ff_cold (-20 C), ss_hot and ff_hot
 (85 C), each with its own supplies and passives, and over 20 mismatch seeds at tt for the two mismatch
 rows. Every channel in these benches is the extraction of the drawn analog_switch (capacitance only),
@@ -32,9 +32,13 @@ DAC and the comparator have no layout and are simulated from their schematics, s
 transistor row as "schematic" in the column "Netlist". "At tt" is the
 typical figure and "Worst" the worst over every corner of the row. The logic rows come from the logic's
 Icarus bench and its OpenROAD flow, which no transistor corner bears on. The table is printed by
-`python3 doc/results_table.py` from the run's `spec/values.csv`. That run took 123.3 CPU-minutes (user plus
-system), against a budget of 200, at four runs at a time on 8 cores; a second sign-off ran on the same
-machine during its last half, so the figure is higher than the run alone would give.
+`python3 doc/results_table.py` from the run's `spec/values.csv`. That run took 394.1 CPU-minutes (user plus
+system), against a budget of 200, at four runs at a time on 8 cores with the machine to itself, so the
+budget is missed and stands on the pending list. The circuits, layout and benches are those of 31baa67,
+whose clean-clone run took 181.0 CPU-minutes; the turn-off fixtures of the model bench added since take
+about 50 s a corner (the model bench alone at tt: 33 s at 31baa67, 83 s at 5d5c0cd), so about 8 minutes
+with the planted fault that reruns it. The rest of the rise came with the same benches on this machine
+in this session, and its cause was not found.
 
 | Row | Limit | At tt | Worst, where | Status | Netlist |
 |---|---|---|---|---|---|
@@ -65,6 +69,7 @@ machine during its last half, so the figure is higher than the run alone would g
 | flow_hold_slack | ≥ 0 ns | 0.1083 | 0.1083, tt | met | configured |
 | replica_reenable_peak | ≤ 5 V | 3.538 | 4.436, ff_hot | met | schematic |
 | model_t_on_settled | ≤ 250 ns | 50.53 | 57.99, ss_hot | met | schematic |
+| model_t_off | ≤ 15 % | 0.948 | 1.588, ff_hot | met | schematic |
 
 One row is missed and stands on the pending list with its cause: `device_ratings`, on the extracted
 channel. The wells and wires of the floating clamp strings, which the schematic does not have, lag G and
@@ -107,7 +112,7 @@ The build also uses ngspice 45 with XSPICE, xschem, Icarus Verilog, Yosys and Op
 | `make code-sweep` | Replica V_GS at every DAC code at every corner, with the calibrated code of each corner |
 | `make layout` | Draws analog_switch with `layout/analog_switch.tcl` in Magic and writes `build/layout/analog_switch.gds` |
 | `make crossings` | Runs the rows at the crossings that the corners leave out and writes `doc/crossings.rst` (about 5 CPU-hours, not part of CI) |
-| `make model-records` | Runs the Python model at every corner, R_on at fine input steps and V_GS over temperature at a held code, and writes `doc/model_records.rst` (about 10 CPU-minutes, not part of CI) |
+| `make model-records` | Runs the Python model at every corner, R_on at fine input steps and V_GS over temperature at a held code, and writes `doc/model_records.rst` (17 minutes of wall time at two runs at a time at 210d139, not part of CI) |
 | `make logic`, `make flow` | The logic's self-checking bench, and the logic through the stock OpenROAD flow on sky130hd |
 | `make datasheet` | Writes the datasheet's table and plots from the last sign-off run in `build/signoff/trugate_mux` |
 | `make tracking` | Channel 0 at ss_hot and ss_cold, started from the code found at the other corner, over eight wakes (about 4.6 ms each, not part of CI) |
