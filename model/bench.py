@@ -143,8 +143,7 @@ def model_turn_off(corner, code, levels, held):
     gate_start, gate_stop, out_on = levels["gate_on"], levels["gate_off"], levels["out_on"]
     corner.run("drain", fixtures.drain_deck(code, gate_start, gate_stop, out_on, DRAIN_SECONDS, RAMP_HOLD))
     ramps = corner.table("drain.txt")
-    drain_levels = fixtures.drain_levels(out_on)
-    reference = drain_levels.index(round(out_on, 4))
+    drain_levels, reference = fixtures.drain_levels(out_on)
     drain = transition.gate_drain(spice.column(ramps, "time"), gate_start, gate_stop, RAMP_HOLD, DRAIN_SECONDS,
                                   drain_levels,
                                   [spice.column(ramps, f"drain_drain{index}") for index in range(len(drain_levels))],

@@ -132,20 +132,23 @@ def ramp_deck(code, gate_start, gate_stop, ramp_seconds, hold=5e-9):
     return circuit, control
 
 
+def buffered(name, node_name, wave):
+    """A select source into a kit buffer, as the logic gives it."""
+    return [f"v{name} {name}_SRC 0 {wave}",
+            f"xb{name} {name}_SRC 0 0 VDDL VDDL {node_name} sky130_fd_sc_hd__buf_2"]
+
+
 def edge_source(name, node_name, start, falls=None):
-    """A select edge as the logic gives it: a 1 ns ramp into a kit buffer."""
+    """A select edge: a 1 ns ramp up at start, and down at falls if given."""
     wave = f"pwl(0 0 {start:g} 0 {start + 1e-9:g} {{vdd}}"
     if falls is not None:
         wave += f" {falls:g} {{vdd}} {falls + 1e-9:g} 0"
-    return [f"v{name} {name}_SRC 0 {wave})",
-            f"xb{name} {name}_SRC 0 0 VDDL VDDL {node_name} sky130_fd_sc_hd__buf_2"]
+    return buffered(name, node_name, wave + ")")
 
 
 def fall_source(name, node_name, falls):
-    """A deselect edge as the logic gives it: high from the start, then a 1 ns fall into a kit buffer."""
-    wave = f"pwl(0 {{vdd}} {falls:g} {{vdd}} {falls + 1e-9:g} 0)"
-    return [f"v{name} {name}_SRC 0 {wave}",
-            f"xb{name} {name}_SRC 0 0 VDDL VDDL {node_name} sky130_fd_sc_hd__buf_2"]
+    """A deselect edge: high from the start, then a 1 ns ramp down at falls."""
+    return buffered(name, node_name, f"pwl(0 {{vdd}} {falls:g} {{vdd}} {falls + 1e-9:g} 0)")
 
 
 def boost_deck(code, gate_level, start, stop):
@@ -180,9 +183,11 @@ def release_deck(code, holds, falls, stop):
 
 
 def drain_levels(out_on):
-    """The OUT levels of the drain fixture: the fixed ones, and OUT's on level, where the gate is also
-    tabled."""
-    return tuple(sorted(set(DRAIN_LEVELS) | {round(out_on, 4)}))
+    """The OUT levels of the drain fixture, the fixed ones and OUT's on level, and the index of the on
+    level among them, where the gate is also tabled."""
+    on_level = round(out_on, 4)
+    levels = tuple(sorted(set(DRAIN_LEVELS) | {on_level}))
+    return levels, levels.index(on_level)
 
 
 def drain_deck(code, gate_start, gate_stop, out_on, fast, hold=5e-9):
@@ -196,7 +201,7 @@ def drain_deck(code, gate_start, gate_stop, out_on, fast, hold=5e-9):
         return (f"dc {gate_start:.6g} pwl(0 {gate_start:.6g} {hold:g} {gate_start:.6g} "
                 f"{hold + seconds:g} {gate_stop:.6g})")
 
-    levels = drain_levels(out_on)
+    levels, _ = drain_levels(out_on)
     circuit = supplies(code) + ["ven EN 0 0", f"vts TS 0 {TAP_VOLTAGE:g}"]
     saves, lets, columns = [], [], []
     ramps = [(f"drain{index}", level, fast) for index, level in enumerate(levels)] + [("slow", out_on, 2 * fast)]

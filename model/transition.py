@@ -88,15 +88,20 @@ class DriverCharge:
         return float(self.charge[-1] + slope * (elapsed - self.time[-1]))
 
 
-def boost(time, on, gate_current, on_mid):
-    """The on driver's charge from its fixture: time, the ON level and the current into the held gate."""
+def charge_since(time, current, start):
+    """DriverCharge of current from the instant start on."""
     time = np.asarray(time, dtype=float)
-    start = crossing(time, on, on_mid)
-    charge = cumulative_charge(time, gate_current)
+    charge = cumulative_charge(time, current)
     after = time >= start
     elapsed = np.concatenate(([0.0], time[after] - start))
-    delivered = np.concatenate(([0.0], charge[after] - np.interp(start, time, charge)))
-    return start, DriverCharge(time=elapsed, charge=delivered)
+    moved = np.concatenate(([0.0], charge[after] - np.interp(start, time, charge)))
+    return DriverCharge(time=elapsed, charge=moved)
+
+
+def boost(time, on, gate_current, on_mid):
+    """The on driver's charge from its fixture: time, the ON level and the current into the held gate."""
+    start = crossing(time, on, on_mid)
+    return start, charge_since(time, gate_current, start)
 
 
 def output_rate(out, quasi_static, tap_voltage, load_ohm, load_farad):
@@ -228,14 +233,8 @@ def release(time, enable, gate_currents, levels, threshold):
     if levels.size != len(gate_currents) or levels.size < 2 or np.any(np.diff(levels) <= 0):
         raise TransitionError("the release's held levels are fewer than 2, do not rise, or miss a current")
     start = crossing(time, enable, threshold, rising=False)
-    after = time >= start
-    elapsed = np.concatenate(([0.0], time[after] - start))
-    curves = []
-    for current in gate_currents:
-        removed = -cumulative_charge(time, current)
-        taken = np.concatenate(([0.0], removed[after] - np.interp(start, time, removed)))
-        curves.append(DriverCharge(time=elapsed, charge=taken))
-    return start, DriverRelease(levels=levels, curves=tuple(curves))
+    curves = tuple(charge_since(time, -np.asarray(current, dtype=float), start) for current in gate_currents)
+    return start, DriverRelease(levels=levels, curves=curves)
 
 
 @dataclass(frozen=True)
