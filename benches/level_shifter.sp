@@ -12,7 +12,11 @@ rpc pcas_src PCAS 1meg
 ven en_src 0 pwl(0 0 2u 0 2.001u {vdd} 4u {vdd} 4.001u 0 6u 0 6.001u {vdd} 56u {vdd} 56.001u 0)
 ren en_src EN 1k
 
-xls EN SH ON ON_N OFF_N OFF PCAS VDDL VDDH VSSH 0 level_shifter
+xls EN SH ON ON_N OFF_N OFF PCAS VDDL VDDH VSSH 0 SNS level_shifter
+
+* Stand in for the switch's V_GS sense, which pulls SNS to its S (held at GND) once the pair conducts;
+* here it conducts as soon as ON rises, so SH falls at its earliest
+xsns SNS ON 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Load each output with the gates it drives
 csh SH 0 40f

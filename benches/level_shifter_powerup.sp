@@ -1,6 +1,8 @@
 * level_shifter power-up with EN low
 .param vdd=1.8 vddh=8.0 vssh=-1.5
 
+* Each SNS has a stand-in for the switch's V_GS sense, gated by ON
+
 * Ramp VDDH and VSSH first, VDDL at 100 us and PCAS at 150 us
 vdla VDDL_late 0 pwl(0 0 100u 0 110u {vdd})
 vdha VDDH_late 0 pwl(0 0 10u {vddh})
@@ -9,7 +11,8 @@ vpca pcas_late 0 pwl(0 0 10u {vddh} 150u {vddh} 151u {vddh-4})
 rpca pcas_late PCAS_late 1meg
 vena en_late 0 pwl(0 0 200u 0 200.001u {vdd} 210u {vdd} 210.001u 0)
 rena en_late EN_late 1k
-xlate EN_late SH_late ON_late ON_N_late OFF_N_late OFF_late PCAS_late VDDL_late VDDH_late VSSH_late 0 level_shifter
+xlate EN_late SH_late ON_late ON_N_late OFF_N_late OFF_late PCAS_late VDDL_late VDDH_late VSSH_late 0 SNS_late level_shifter
+xsns_late SNS_late ON_late 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Ramp VDDL first, then VDDH and VSSH from 20 us
 vdlb VDDL_early 0 pwl(0 0 10u {vdd})
@@ -19,7 +22,8 @@ vpcb pcas_early 0 pwl(0 0 20u 0 30u {vddh} 150u {vddh} 151u {vddh-4})
 rpcb pcas_early PCAS_early 1meg
 venb en_early 0 pwl(0 0 200u 0 200.001u {vdd} 210u {vdd} 210.001u 0)
 renb en_early EN_early 1k
-xearly EN_early SH_early ON_early ON_N_early OFF_N_early OFF_early PCAS_early VDDL_early VDDH_early VSSH_early 0 level_shifter
+xearly EN_early SH_early ON_early ON_N_early OFF_N_early OFF_early PCAS_early VDDL_early VDDH_early VSSH_early 0 SNS_early level_shifter
+xsns_early SNS_early ON_early 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Repeat the late ramp with VDDL and PCAS absent for 1.1 ms
 vdlc VDDL_hold 0 pwl(0 0 1100u 0 1110u {vdd})
@@ -29,7 +33,8 @@ vpcc pcas_hold 0 pwl(0 0 10u {vddh} 1150u {vddh} 1151u {vddh-4})
 rpcc pcas_hold PCAS_hold 1meg
 venc en_hold 0 pwl(0 0 1200u 0 1200.001u {vdd} 1210u {vdd} 1210.001u 0)
 renc en_hold EN_hold 1k
-xhold EN_hold SH_hold ON_hold ON_N_hold OFF_N_hold OFF_hold PCAS_hold VDDL_hold VDDH_hold VSSH_hold 0 level_shifter
+xhold EN_hold SH_hold ON_hold ON_N_hold OFF_N_hold OFF_hold PCAS_hold VDDL_hold VDDH_hold VSSH_hold 0 SNS_hold level_shifter
+xsns_hold SNS_hold ON_hold 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Load each output with the gates it drives
 csha SH_late 0 40f

@@ -21,7 +21,7 @@ vs0 SEL0_SRC 0 pwl(0 0 85u 0 85.001u {vdd} 86u {vdd} 86.001u 0 107u 0 107.001u {
 vs1 SEL1_SRC 0 0
 
 .control
-save CAL_DONE DAC0 DAC1 DAC2 DAC3 xmux.xch0.xswitch.g xmux.xch0.xswitch.s
+save CAL_DONE DAC0 DAC1 DAC2 DAC3 CH_EN0 xmux.xch0.sh vt0#branch xmux.xch0.xswitch.g xmux.xch0.xswitch.s
 tran 2n 138.5u 0 50n
 meas tran cal_done_us when v(cal_done)=0.8 rise=1
 let cal_end_us = cal_done_us*1e6
@@ -46,6 +46,27 @@ let vgs_2v_drift_mv_us = (vgs_2v_v-vgs_2v_early)*1e3/5
 let vgs_min_v = min(min(vgs_0v_v, vgs_2v_v), vgs_4v_v)
 let vgs_spread_mv = (max(max(vgs_0v_v, vgs_2v_v), vgs_4v_v)-vgs_min_v)*1e3
 print vgs_0v_drift_mv_us vgs_4v_drift_mv_us vgs_2v_drift_mv_us vgs_min_v vgs_spread_mv
+
+* Distance from the settled level 2 us after each long turn-on
+meas tran on_0v_s when v(ch_en0)=0.9 rise=1
+meas tran on_4v_s when v(ch_en0)=0.9 rise=2
+meas tran on_2v_s when v(ch_en0)=0.9 rise=5
+let at_0v = on_0v_s+2e-6
+let at_4v = on_4v_s+2e-6
+let at_2v = on_2v_s+2e-6
+meas tran vgs_0v_2us find vgs at=$&at_0v
+meas tran vgs_4v_2us find vgs at=$&at_4v
+meas tran vgs_2v_2us find vgs at=$&at_2v
+let vgs_2us_dev_mv = 1e3*max(max(abs(vgs_0v_2us-vgs_0v_v), abs(vgs_4v_2us-vgs_4v_v)), abs(vgs_2v_2us-vgs_2v_v))
+print vgs_2us_dev_mv
+
+* Charge drawn from the tap while the shunt still holds S, from CH_EN0 to SH, with IN and OUT at 4 V
+meas tran on_both_s when v(ch_en0)=0.9 rise=3
+meas tran sh_release_s when v(xmux.xch0.sh)=0.9 fall=1 td=$&on_both_s
+let overlap_ns = (sh_release_s-on_both_s)*1e9
+meas tran q_tap integ vt0#branch from=$&on_both_s to=$&sh_release_s
+let overlap_charge_pc = abs(q_tap)*1e12
+print overlap_ns overlap_charge_pc
 
 * Peak and least over every edge from the first select on
 meas tran vgs_peak_v max vgs from=64u to=138.5u

@@ -306,6 +306,17 @@ set branches {}
 set trunks {}
 set keepout {}
 
+# G, S and the boost nodes float on the switch's signal, and NG and the keeper's inner nodes are
+# high-impedance nodes near VSSH, so the clamp strings, the detectors and the mirror lines keep 2 um
+# from them, which cuts their coupling to a few tenths of a femtofarad
+set quiet {G S B BP NG K1 K3 K5 K7 K9 K11 K13 K15}
+set noisy {T X N1 N3 P1 P3 PB D DF DFN DN DD DDF PG PC F1 F2 F4 FB DC DFC}
+
+proc clearance {net other} {
+    if {($net in $::quiet && $other in $::noisy) || ($net in $::noisy && $other in $::quiet)} { return 2.0 }
+    return 0.7
+}
+
 proc pin {net layer x1 x2 y {a1 ""} {a2 ""}} {
     if {$a1 eq ""} { set a1 $x1; set a2 $x2 }
     dict lappend ::pins $net [list $layer $x1 $x2 $y $a1 $a2]
@@ -314,8 +325,9 @@ proc pin {net layer x1 x2 y {a1 ""} {a2 ""}} {
 proc branch_free {net x low high} {
     foreach one $::branches {
         lassign $one other bx blow bhigh
-        if {($other ne $net || abs($bx - $x) > 1e-6) && abs($bx - $x) < 0.7 - 1e-6
-            && $blow < $high + 0.7 && $bhigh > $low - 0.7} { return 0 }
+        set gap [clearance $net $other]
+        if {($other ne $net || abs($bx - $x) > 1e-6) && abs($bx - $x) < $gap - 1e-6
+            && $blow < $high + $gap && $bhigh > $low - $gap} { return 0 }
     }
     foreach one $::keepout {
         lassign $one layer other x1 y1 x2 y2 tab
@@ -330,8 +342,9 @@ proc branch_free {net x low high} {
 proc trunk_free {net y low high} {
     foreach one $::trunks {
         lassign $one other ty tlow thigh
-        if {($other ne $net || abs($ty - $y) > 1e-6) && abs($ty - $y) < 0.7 - 1e-6
-            && $tlow < $high + 0.7 && $thigh > $low - 0.7} { return 0 }
+        set gap [clearance $net $other]
+        if {($other ne $net || abs($ty - $y) > 1e-6) && abs($ty - $y) < $gap - 1e-6
+            && $tlow < $high + $gap && $thigh > $low - $gap} { return 0 }
     }
     foreach one $::keepout {
         lassign $one layer other x1 y1 x2 y2
@@ -491,20 +504,31 @@ proc put {command args} {
 # long devices in eight rows
 set left 4.3
 shelf $left
-foreach name {xon_m7 xon_m8 xon_m9} anode {T N1 N2} cathode {N1 N2 N3} {
-    put diode $name 0.42 20 $anode $cathode
+foreach name {xon_m7 xon_m8} anode {T N1} cathode {N1 N3} {
+    put diode $name 0.42 10 $anode $cathode
 }
-foreach body {B DC DFC} members {
-    {{xon_m4 nfet_g5v0d10v5 2 4 2 ON {PG B PC}}}
-    {{xon_m30 nfet_g5v0d10v5 1 1 1 D {D DC}}}
-    {{xon_m38 nfet_g5v0d10v5 1 1 1 DF {DF DFC}}}
-} {
-    put row hole $body $members
+put row hole B {{xon_m4 nfet_g5v0d10v5 2 4 2 ON {PG B PC}}}
+
+# The V_GS sense and the one-way device from G sit in a p-well of their own at S, so their body is
+# the switch pair's
+put row hole S {
+    {xm4 nfet_g5v0d10v5 1 0.5 1 G {SNS S}}
+    {xon_m48 nfet_g5v0d10v5 4 0.5 4 X {T X T X T}}
+}
+# PB's switch, its idle sink and its catch, drawn apart from the boost node B, and FB's idle sink and
+# catch
+put row hole VSSH {
+    {xon_mt5 nfet_g5v0d10v5 1 0.5 1 DD {VSSH PB}}
+    {xon_mt8 nfet_g5v0d10v5 1 4 1 NHOLD {PB GND}}
+    {xon_mt9 nfet_g5v0d10v5 0.42 8 1 NHOLD {PB VSSH}}
+    {xon_m49 nfet_g5v0d10v5 0.42 8 1 NHOLD {FB VSSH}}
+    {xon_m50 nfet_g5v0d10v5 1 4 1 NHOLD {FB GND}}
 }
 
+
 shelf $left
-foreach name {xon_mt1 xon_mt2 xon_mt3} anode {T P1 P2} cathode {P1 P2 P3} {
-    put diode $name 0.63 10 $anode $cathode
+foreach name {xon_mt1 xon_mt2} anode {T P1} cathode {P1 P3} {
+    put diode $name 0.63 5 $anode $cathode
 }
 put row hole VSSH {
     {xoff_m7 nfet_g5v0d10v5 2 0.5 1 S {S G}}
@@ -522,10 +546,12 @@ foreach pair {{11 13} {15 17} {19 21}} {
 
 shelf $left
 put row hole VSSH {{xoff_m23 nfet_g5v0d10v5 0.42 20 2 GND {K15 - VSSH}}}
-foreach n {14 15 16 17} anode {T F1 F2 F3} cathode {F1 F2 F3 F4} {
-    put diode xon_m$n 4 1 $anode $cathode 2
+foreach n {14 15 16} anode {T F1 F2} cathode {F1 F2 F4} {
+    put diode xon_m$n 8 1 $anode $cathode 2
 }
 put row hole VSSH {
+    {xon_m30 nfet_g5v0d10v5 1 1 1 D {D DC}}
+    {xon_m38 nfet_g5v0d10v5 1 1 1 DF {DF DFC}}
     {xon_m31 nfet_g5v0d10v5 1 1 2 {DC DFC} {DC VSSH DFC}}
     {xon_m44 nfet_g5v0d10v5 0.42 1 2 {ON_N D} {D VSSH DN}}
     {xon_m45 nfet_g5v0d10v5 0.42 1 2 {ON_N DF} {DF VSSH DFN}}
@@ -543,7 +569,7 @@ lappend columns VDDH
 put row nwell VDDH [list [list xon_mirror pfet_g5v0d10v5 1 2 24 \
     [list VDDH {*}[lrepeat 22 PG] VDDH] $columns]]
 put row hole VSSH {
-    {xon_m5 nfet_g5v0d10v5 1 0.5 2 {ON_N DD} {B VSSH PB}}
+    {xon_m5 nfet_g5v0d10v5 1 0.5 1 ON_N {B VSSH}}
     {xon_m12 nfet_g5v0d10v5 1 0.5 2 SH {N3 S F4}}
     {xon_mt6 nfet_g5v0d10v5 0.42 2 1 SH {P3 S}}
     {xon_mt7 nfet_g5v0d10v5 4 0.5 2 ON_N {PB GND FB}}
@@ -577,7 +603,7 @@ put row hole VSSH [list \
     {xon_m6 nfet_g5v0d10v5 1 4 1 NHOLD {B VSSH}}]
 put row nwell VDDH {
     {xon_m3 pfet_g5v0d10v5 1 0.5 1 OFF_N {PG VDDH}}
-    {xon_m11 pfet_g5v0d10v5 4 0.5 1 S {T G}}
+    {xon_m11 pfet_g5v0d10v5 4 0.5 1 S {X G}}
     {xoff_m1 pfet_g5v0d10v5 0.5 8 1 PHOLD {BP VDDH}}
     {xoff_m2 pfet_g5v0d10v5 1 0.5 1 OFF {BP VDDH}}
 }
@@ -618,8 +644,8 @@ set y 8.0
 set plates [dict create]
 set mim_right 0.0
 foreach {name side top_net bottom_net way step} {
-    xon_c1 14 B VSSH down 0  xoff_c2 4 NG VSSH down 3  xon_c2 3 FB VSSH down 6
-    xoff_c1 12 VDDH BP down 0  xon_c3 4 F4 S up 3  xon_c4 3 P3 S up 0
+    xon_c1 14 B VSSH down 0  xoff_c2 6 NG VSSH down 3  xon_c2 3 FB VSSH down 6
+    xon_c5 3 DC VSSH down 9  xon_c6 3 DFC VSSH down 12  xoff_c1 12 VDDH BP down 0  xon_c3 4 F4 S up 3  xon_c4 3 P3 S up 0
 } {
     set y [expr {$y + $side / 2.0}]
     set x [expr {$stack_right + $step - 1.66 - $side / 2.0}]
@@ -659,7 +685,7 @@ for {set attempt 1} {1} {incr attempt} {
 set routed [dict map {net plan} $plans { draw_route {*}$plan }]
 
 # Label the ports and the probed inner nets G and S on their trunks, just right of the left end's via
-foreach net {G S SH ON ON_N OFF_N OFF NHOLD PHOLD VDDH VSSH GND} {
+foreach net {G S SH ON ON_N OFF_N OFF NHOLD PHOLD VDDH VSSH GND SNS} {
     lassign [dict get $routed $net] x y
     port $net metal4 [expr {$x + 0.4}] $y
 }

@@ -5,8 +5,8 @@
 * the replica is simulated without the drawn clamp strings' well capacitance, and with the larger C_on its
 * boost lifts GREP past 6 V at ff_hot (recal bench).
 .subckt replica EN GREP PCAS NHOLD PHOLD VDDL VDDH VSSH GND
-xshift EN SH ON ON_N OFF_N OFF PCAS VDDL VDDH VSSH GND level_shifter
-xcore GND GND GREP SREP SH VDDH GND switch_core wsw=64 nfsw=8
+xshift EN SH ON ON_N OFF_N OFF PCAS VDDL VDDH VSSH GND SNS level_shifter
+xcore GND GND GREP SREP SH VDDH GND SNS switch_core wsw=64 nfsw=8
 xon GREP SREP ON ON_N OFF_N SH NHOLD VDDH VSSH GND on_driver con=9
 xoff GREP SREP OFF_N OFF ON PHOLD ON_N VDDH VSSH GND off_driver coff=12
 

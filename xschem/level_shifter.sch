@@ -15,6 +15,7 @@ C {iopin.sym} -300 -190 0 0 {name=p8 lab=VDDL}
 C {iopin.sym} -300 -160 0 0 {name=p9 lab=VDDH}
 C {iopin.sym} -300 -130 0 0 {name=p10 lab=VSSH}
 C {iopin.sym} -300 -100 0 0 {name=p11 lab=GND}
+C {ipin.sym} -300 -70 0 0 {name=p12 lab=SNS}
 T {input} 0 -90 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MN0 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=en_n}
@@ -215,17 +216,17 @@ C {lab_pin.sym} 860 1560 0 0 {name=l_MPS2_g lab=release_sh_n}
 C {lab_pin.sym} 900 1590 0 1 {name=l_MPS2_bt lab=release_sh}
 C {lab_pin.sym} 900 1560 0 1 {name=l_MPS2_b lab=VDDL}
 T {shunt gate: SH rises with boost and falls after release_sh} 0 1730 0 0 0.3 0.3 {}
-T {NAND of boost and release_sh} 40 1770 0 0 0.2 0.2 {}
+T {NAND of boost, release_sh and conducts} 40 1770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1820 0 0 {name=MN12A W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 1 {name=l_MN12A_t lab=SH}
 C {lab_pin.sym} -20 1820 0 0 {name=l_MN12A_g lab=boost}
 C {lab_pin.sym} 20 1850 0 1 {name=l_MN12A_bt lab=sh_stack}
 C {lab_pin.sym} 20 1820 0 1 {name=l_MN12A_b lab=GND}
-T {NAND, lower device} 260 1770 0 0 0.2 0.2 {}
+T {NAND, middle device} 260 1770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 1820 0 0 {name=MN12B W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 240 1790 0 1 {name=l_MN12B_t lab=sh_stack}
 C {lab_pin.sym} 200 1820 0 0 {name=l_MN12B_g lab=release_sh}
-C {lab_pin.sym} 240 1850 0 1 {name=l_MN12B_bt lab=GND}
+C {lab_pin.sym} 240 1850 0 1 {name=l_MN12B_bt lab=sh_stack2}
 C {lab_pin.sym} 240 1820 0 1 {name=l_MN12B_b lab=GND}
 T {Raises SH as boost falls, before OFF_N falls} 480 1770 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 1820 0 0 {name=MP12A W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -240,7 +241,7 @@ C {lab_pin.sym} 640 1820 0 0 {name=l_MP12B_g lab=release_sh}
 C {lab_pin.sym} 680 1850 0 1 {name=l_MP12B_bt lab=SH}
 C {lab_pin.sym} 680 1820 0 1 {name=l_MP12B_b lab=VDDL}
 T {Divides the gate kick on the stack node} 920 1770 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 1820 0 0 {name=CST model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 1820 0 0 {name=CST model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 880 1790 0 0 {name=l_CST_t lab=sh_stack}
 C {lab_pin.sym} 880 1850 0 0 {name=l_CST_b lab=GND}
 T {down latch} 0 1990 0 0 0.3 0.3 {}
@@ -324,7 +325,7 @@ C {lab_pin.sym} 1120 2570 0 0 {name=l229 lab=off_cascode}
 C {lab_pin.sym} 1080 2600 0 1 {name=l230 lab=release_drive}
 C {lab_pin.sym} 1120 2630 0 0 {name=l231 lab=GND}
 C {lab_pin.sym} 1120 2600 0 0 {name=l232 lab=GND}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 2600 0 0 {name=CX1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 2600 0 0 {name=CX1 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1320 2570 0 0 {name=l233 lab=off_n_cascode}
 C {lab_pin.sym} 1320 2630 0 0 {name=l234 lab=GND}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1540 2600 0 0 {name=CX2 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
@@ -397,3 +398,56 @@ C {lab_pin.sym} 900 3150 0 0 {name=l279 lab=GND}
 C {lab_pin.sym} 900 3120 0 0 {name=l280 lab=GND}
 T {While PCAS is undriven, hold_n stays low and MNB sinks leakage through MPB,} 1160 3080 0 0 0.2 0.2 {}
 T {so OFF_N holds against the clamp with VDDL absent.} 1160 3105 0 0 0.2 0.2 {}
+T {sense latch} 0 3300 0 0 0.3 0.3 {}
+T {Passes the sense only while SH holds S} 40 3350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 3400 0 0 {name=MSS W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 3370 0 1 {name=l_MSS_t lab=SNS}
+C {lab_pin.sym} -20 3400 0 0 {name=l_MSS_g lab=SH}
+C {lab_pin.sym} 20 3430 0 1 {name=l_MSS_bt lab=sense}
+C {lab_pin.sym} 20 3400 0 1 {name=l_MSS_b lab=GND}
+T {Resets the latch while the channel is off} 260 3350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 220 3400 0 0 {name=MSR W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 240 3370 0 1 {name=l_MSR_t lab=VDDL}
+C {lab_pin.sym} 200 3400 0 0 {name=l_MSR_g lab=boost}
+C {lab_pin.sym} 240 3430 0 1 {name=l_MSR_bt lab=sense}
+C {lab_pin.sym} 240 3400 0 1 {name=l_MSR_b lab=VDDL}
+T {Latch inverter} 480 3350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 3400 0 0 {name=MSI1 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 460 3370 0 1 {name=l_MSI1_t lab=conducts}
+C {lab_pin.sym} 420 3400 0 0 {name=l_MSI1_g lab=sense}
+C {lab_pin.sym} 460 3430 0 1 {name=l_MSI1_bt lab=GND}
+C {lab_pin.sym} 460 3400 0 1 {name=l_MSI1_b lab=GND}
+T {Latch inverter} 700 3350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 660 3400 0 0 {name=MSI2 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 680 3370 0 1 {name=l_MSI2_t lab=VDDL}
+C {lab_pin.sym} 640 3400 0 0 {name=l_MSI2_g lab=sense}
+C {lab_pin.sym} 680 3430 0 1 {name=l_MSI2_bt lab=conducts}
+C {lab_pin.sym} 680 3400 0 1 {name=l_MSI2_b lab=VDDL}
+T {Weak keeper once the pair conducts} 920 3350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 3400 0 0 {name=MSK1 W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 900 3370 0 1 {name=l_MSK1_t lab=sense}
+C {lab_pin.sym} 860 3400 0 0 {name=l_MSK1_g lab=conducts}
+C {lab_pin.sym} 900 3430 0 1 {name=l_MSK1_bt lab=GND}
+C {lab_pin.sym} 900 3400 0 1 {name=l_MSK1_b lab=GND}
+T {Weak keeper of the idle level} 1140 3350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 3400 0 0 {name=MSK2 W=0.42 L=4 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1120 3370 0 1 {name=l_MSK2_t lab=VDDL}
+C {lab_pin.sym} 1080 3400 0 0 {name=l_MSK2_g lab=conducts}
+C {lab_pin.sym} 1120 3430 0 1 {name=l_MSK2_bt lab=sense}
+C {lab_pin.sym} 1120 3400 0 1 {name=l_MSK2_b lab=VDDL}
+T {NAND, lower device: SH falls only once the pair conducts} 1360 3350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 3400 0 0 {name=MN12C W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1340 3370 0 1 {name=l_MN12C_t lab=sh_stack2}
+C {lab_pin.sym} 1300 3400 0 0 {name=l_MN12C_g lab=conducts}
+C {lab_pin.sym} 1340 3430 0 1 {name=l_MN12C_bt lab=GND}
+C {lab_pin.sym} 1340 3400 0 1 {name=l_MN12C_b lab=GND}
+T {NAND, third pull-up} 1580 3350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1540 3400 0 0 {name=MP12C W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1560 3370 0 1 {name=l_MP12C_t lab=VDDL}
+C {lab_pin.sym} 1520 3400 0 0 {name=l_MP12C_g lab=conducts}
+C {lab_pin.sym} 1560 3430 0 1 {name=l_MP12C_bt lab=SH}
+C {lab_pin.sym} 1560 3400 0 1 {name=l_MP12C_b lab=VDDL}
+T {Keeps the lower stack node off GND at the edges} 1800 3350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 3400 0 0 {name=CST2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1760 3370 0 0 {name=l_CST2_t lab=sh_stack2}
+C {lab_pin.sym} 1760 3430 0 0 {name=l_CST2_b lab=GND}

@@ -7,7 +7,7 @@ template="name=x1 "
 V {}
 S {}
 E {}
-B 4 -60 -10 60 230 {}
+B 4 -60 -10 60 250 {}
 T {@symname} -50 -30 0 0 0.3 0.3 {}
 T {@name} -50 -50 0 0 0.2 0.2 {}
 L 4 -80 10 -60 10 {}
@@ -43,3 +43,6 @@ T {VSSH} -55 184 0 0 0.2 0.2 {}
 L 4 -80 210 -60 210 {}
 B 5 -82.5 207.5 -77.5 212.5 {name=GND dir=inout}
 T {GND} -55 204 0 0 0.2 0.2 {}
+L 4 -80 230 -60 230 {}
+B 5 -82.5 227.5 -77.5 232.5 {name=SNS dir=in}
+T {SNS} -55 224 0 0 0.2 0.2 {}

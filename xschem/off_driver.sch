@@ -55,8 +55,8 @@ C {lab_pin.sym} 20 170 0 1 {name=l_M6_t lab=NG}
 C {lab_pin.sym} -20 200 0 0 {name=l_M6_g lab=ON}
 C {lab_pin.sym} 20 230 0 1 {name=l_M6_bt lab=VSSH}
 C {lab_pin.sym} 20 200 0 1 {name=l_M6_b lab=VSSH}
-T {Divides the gate edges of M3 and M6 on NG} 360 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 200 0 0 {name=C2 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {Divides the gate edges of M3 and M6, and the fall of G through M5, on NG} 360 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 200 0 0 {name=C2 model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l_C2_t lab=NG}
 C {lab_pin.sym} 320 230 0 0 {name=l_C2_b lab=VSSH}
 T {Off follower: a diode from S that holds G at S - V_off; body on VSSH for a deeper V_off at ff_hot, drain on S so that no current comes from VDDH} 680 150 0 0 0.2 0.2 {}

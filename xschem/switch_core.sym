@@ -7,7 +7,7 @@ template="name=x1 wsw=64 nfsw=8"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 170 {}
+B 4 -60 -10 60 190 {}
 T {@symname} -50 -30 0 0 0.3 0.3 {}
 T {@name} -50 -50 0 0 0.2 0.2 {}
 L 4 -80 10 -60 10 {}
@@ -31,3 +31,6 @@ T {VDDH} -55 104 0 0 0.2 0.2 {}
 L 4 -80 130 -60 130 {}
 B 5 -82.5 127.5 -77.5 132.5 {name=GND dir=inout}
 T {GND} -55 124 0 0 0.2 0.2 {}
+L 4 -80 150 -60 150 {}
+B 5 -82.5 147.5 -77.5 152.5 {name=SNS dir=out}
+T {SNS} -55 144 0 0 0.2 0.2 {}
