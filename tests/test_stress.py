@@ -161,3 +161,179 @@ def test_margin_does_not_depend_on_the_order_of_drain_and_source():
         [(_, _, first, _)] = stress.margins([("xm1", model, drawn)], traces(table))
         [(_, _, second, _)] = stress.margins([("xm1", model, extracted)], traces(table))
         assert first == pytest.approx(second)
+
+
+def test_seconds_reads_spice_times():
+    assert stress.seconds("82u") == pytest.approx(82e-6)
+    assert stress.seconds("50n") == pytest.approx(50e-9)
+    assert stress.seconds("1.5e-6") == pytest.approx(1.5e-6)
+    assert stress.seconds("2ms") == pytest.approx(2e-3)
+    with pytest.raises(stress.StressError):
+        stress.seconds("82x")
+    with pytest.raises(stress.StressError):
+        stress.seconds("")
+
+
+def test_param_values_keep_plain_numbers():
+    lines = [".param vdd=1.62", ".param vddh=7.7 vssh=-1.4", ".param ibias=1e-06", ".param other={vdd*2}"]
+    assert stress.param_values(lines) == {"vdd": 1.62, "vddh": 7.7, "vssh": -1.4, "ibias": 1e-6}
+    assert stress.param_values([]) == {}
+
+
+def test_calibrated_code_from_the_switching_deck():
+    assert stress.calibrated_code("cal_done_s = 6.35e-05\ncode = 8.0000000000e+00\n") == 8
+    assert stress.calibrated_code("code = 0\n") == 0
+    for output in ("", "calibrated code = 8\n", "code = 8.5\n", "code = 16\n", "code = -1\n", "code = nan\n",
+                   "code = garbage\n"):
+        with pytest.raises(stress.StressError):
+            stress.calibrated_code(output)
+
+
+def test_loaded_code_leaves_room_for_a_step():
+    assert [stress.loaded_code(code) for code in (0, 1, 8, 14, 15)] == [1, 1, 8, 14, 14]
+
+
+def test_crossings_interpolate_and_give_the_sense():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 2.0, 2.0, 0.0])
+    assert stress.crossings(time, values, 0.5) == [(pytest.approx(0.25), 1), (pytest.approx(2.75), -1)]
+    assert stress.edges(time, values, 0.5, -1) == [pytest.approx(2.75)]
+    assert stress.edges(time, values, 0.5, 1, after=1.0) == []
+    assert stress.crossings(time, np.zeros(4), 0.5) == []
+
+
+# Logic traces for the event checks, with 1 ns edges between 0 and 1.8 V
+HIGH = 1.8
+LEVEL = 0.9
+
+
+def logic(time, changes, initial=0.0):
+    """A trace at the initial level that moves to each (time, level) over 1 ns."""
+    xs, ys = [0.0], [initial]
+    for at, level in changes:
+        xs += [at, at + 1e-9]
+        ys += [ys[-1], level]
+    xs.append(time[-1] + 1.0)
+    ys.append(ys[-1])
+    return np.interp(time, xs, ys)
+
+
+def grid(stop, changes):
+    marks = np.array(sorted({at for trace in changes.values() for at, _ in trace}))
+    return np.unique(np.concatenate([np.linspace(0.0, stop, 2001), marks, marks + 0.5e-9, marks + 1e-9]))
+
+
+def code_changes(steps):
+    """Bit changes, LSB first, of a list of (time, code) steps from code 0."""
+    changes, code = {f"dac{bit}": [] for bit in range(4)}, 0
+    for at, new in steps:
+        for bit in range(4):
+            if (code ^ new) >> bit & 1:
+                # Skew the bits by 2 ns, as buffers of unequal load would
+                changes[f"dac{bit}"].append((at + 2e-9 * bit, HIGH * (new >> bit & 1)))
+        code = new
+    return changes
+
+
+def tracer(stop, changes):
+    time = grid(stop, changes)
+    table = {node: logic(time, trace) for node, trace in changes.items()}
+    return time, lambda node: table[node]
+
+
+def wake_run(step_at=534.5e-6, codes=((3.5e-6, 8), (534.5e-6, 7)), wakes=((515.5e-6, 533.5e-6),)):
+    changes = {"cal_done": [(3.5e-6, HIGH)],
+               "ch_en0": [(5e-6, HIGH), (step_at, 0.0), (537e-6, HIGH)],
+               "rep_en": [edge for start, end in wakes for edge in ((start, HIGH), (end, 0.0))],
+               **code_changes(codes)}
+    return tracer(540e-6, changes)
+
+
+def test_code_steps_join_skewed_bits():
+    time, trace = wake_run()
+    bits = [trace(f"dac{bit}") for bit in range(4)]
+    assert stress.code_at(time, bits, 100e-6, LEVEL) == 8
+    steps = stress.code_steps(time, bits, LEVEL)
+    assert [(before, after) for _, before, after in steps] == [(0, 8), (8, 7)]
+    assert steps[1][0] == pytest.approx(534.5e-6, abs=1e-9)
+    assert stress.code_steps(time, bits, LEVEL, after=4e-6) == [steps[1]]
+
+
+def test_wake_check_finds_the_step_at_the_select_edge():
+    time, trace = wake_run()
+    found = stress.check_wake(time, trace, LEVEL, 8)
+    assert "code 8 to 7" in found and "534.500 us" in found
+
+
+def test_wake_check_fails_without_its_events():
+    # The loaded code is not the one shown
+    time, trace = wake_run()
+    with pytest.raises(stress.StressError):
+        stress.check_wake(time, trace, LEVEL, 9)
+    # No step, a step of two codes, a step away from a select edge, a step before the wake ends
+    for codes in (((3.5e-6, 8),), ((3.5e-6, 8), (534.5e-6, 10)), ((3.5e-6, 8), (535e-6, 7)),
+                  ((3.5e-6, 8), (520e-6, 7))):
+        time, trace = wake_run(codes=codes)
+        with pytest.raises(stress.StressError):
+            stress.check_wake(time, trace, LEVEL, 8)
+    # No wake, or two
+    for wakes in ((), ((100e-6, 118e-6), (515.5e-6, 533.5e-6))):
+        time, trace = wake_run(wakes=wakes)
+        with pytest.raises(stress.StressError):
+            stress.check_wake(time, trace, LEVEL, 8)
+    # A trace that the run lacks
+    time, trace = wake_run()
+    with pytest.raises(KeyError):
+        stress.check_wake(time, lambda node: {"cal_done": trace("cal_done")}[node], LEVEL, 8)
+
+
+def en_drop_run(drop_at=8.2e-6, off_at=8.202e-6, reset_at=8.202e-6):
+    changes = {"en": [(2e-6, HIGH), (drop_at, 0.0)],
+               "cal_done": [(3.5e-6, HIGH), (reset_at, 0.0)],
+               "ch_en0": [(5e-6, HIGH), (off_at, 0.0)],
+               **code_changes(((3.5e-6, 12), (reset_at, 0)))}
+    return tracer(13e-6, changes)
+
+
+def test_en_drop_check():
+    time, trace = en_drop_run()
+    assert "EN fell at 8.20 us" in stress.check_en_drop(time, trace, LEVEL, 12)
+    # Channel 0 off well before EN falls, or CAL_DONE held
+    for run in (en_drop_run(off_at=7e-6), en_drop_run(reset_at=9e-6)):
+        with pytest.raises(stress.StressError):
+            stress.check_en_drop(*run, LEVEL, 12)
+    # EN never falls
+    time, trace = en_drop_run(drop_at=20e-6)
+    with pytest.raises(stress.StressError):
+        stress.check_en_drop(time, trace, LEVEL, 12)
+
+
+def test_powerup_check_holds_the_order():
+    finals = {"vddl": 1.62, "vddh": 7.7, "vssh": -1.4}
+    changes = {"vddl": [(30e-6, 1.62)], "vddh": [(0.0, 7.7)], "vssh": [(0.0, -1.4)]}
+    time, trace = tracer(50e-6, changes)
+    found = stress.check_powerup(time, trace, stress.POWERUP_ORDERS["powerup_vddl_last"], finals)
+    assert found.endswith("then vddl at 30.0 us")
+    with pytest.raises(stress.StressError):
+        stress.check_powerup(time, trace, stress.POWERUP_ORDERS["powerup_vddl_first"], finals)
+    # A supply short of its corner value at the end
+    with pytest.raises(stress.StressError):
+        stress.check_powerup(time, trace, stress.POWERUP_ORDERS["powerup_vddl_last"], dict(finals, vddh=8.3))
+
+
+def test_read_run_checks_the_end_and_removes_the_file(tmp_path):
+    deck = stress.Deck("en_drop", "benches/stress_en_drop.sp", "13u", "50n")
+    raw = tmp_path / stress.raw_name(deck)
+    write_raw(raw, ["time", "v(a)"], [[0.0, 1.0], [13e-6, 2.0]])
+    time, trace = stress.read_run(tmp_path, deck)
+    assert list(trace("a")) == [1.0, 2.0] and list(trace("0")) == [0.0, 0.0]
+    assert not raw.exists()
+    with pytest.raises(stress.StressError):
+        trace("b")
+    # A run that stopped early, and one without a time axis
+    write_raw(raw, ["time", "v(a)"], [[0.0, 1.0], [12e-6, 2.0]])
+    with pytest.raises(stress.StressError):
+        stress.read_run(tmp_path, deck)
+    write_raw(raw, ["v(a)"], [[1.0], [2.0]])
+    with pytest.raises(stress.StressError):
+        stress.read_run(tmp_path, deck)
