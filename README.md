@@ -130,7 +130,7 @@ the pinned Python packages in `build/venv`.
 | IBIAS | in | 1.0 uA | sunk into an NMOS diode to GND |
 | CLK | in | 1.8 V, 1 MHz | logic clock |
 | EN, SEL[1:0] | in | 1.8 V | EN low resets the logic and turns every channel off; SEL is sampled at each rising clock edge and must be stable 100 ns before it |
-| TRIM_LOAD, TRIM[3:0] | in | 1.8 V | a code to start from in place of the search, read two clocks after EN rises; tied to GND in every sign-off bench |
+| TRIM_LOAD, TRIM[3:0] | in | 1.8 V | a code to start from in place of the search, read two clocks after EN rises; tied to GND in every sign-off bench but the stress bench's EN-drop and wake decks |
 | VDDH_CH0..3 | supply | 8.0 +/- 0.3 V | each channel's high supply, kept apart so that its current can be measured |
 | VDDH | supply | 8.0 +/- 0.3 V | shared blocks |
 | VSSH | supply | -1.5 +/- 0.1 V | devices at VSSH sit in one isolated p-well |

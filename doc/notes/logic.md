@@ -17,7 +17,8 @@ and sequences the channel enables. Every register is reset while EN is low, and 
 | cal_done | out | the search has ended or a code was loaded |
 
 In the co-simulation wrapper (spice/trugate_ctrl_cosim.spice) the new inputs are the pins TRIM_LOAD and
-TRIM0 to TRIM3. Every bench of the sign-off ties them to GND, so the search runs as before.
+TRIM0 to TRIM3. Every bench of the sign-off ties them to GND, so the search runs as before, except the
+stress bench's EN-drop and wake decks, which load the code that its first deck calibrated.
 
 ## Start-up
 
