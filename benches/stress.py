@@ -467,7 +467,8 @@ def simulate(folder, deck):
     output = done.stdout + done.stderr
     (folder / log_name(deck)).write_text(output)
     # A failed operating point falls back to a transient one, which leaves latches undecided
-    failed = r"(?m)^(Error|Fatal|Timestep too small)|simulation\(s\) aborted|doAnalyses: TRAN:|Transient op started"
+    failed = (r"(?m)^(Error|ERROR|Fatal|FATAL|Timestep too small|Undefined parameter)|simulation\(s\) aborted|"
+              r"doAnalyses: TRAN:|Transient op started")
     if done.returncode != 0 or re.search(failed, output):
         raise StressError(f"ngspice failed on the {deck.name} deck; see {folder / log_name(deck)}")
     return done.stdout, cpu
