@@ -105,3 +105,28 @@ $(LAYOUT_DIR)/analog_switch.gds: layout/analog_switch.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > analog_switch.log 2>&1
 	@test -s $@ || { tail -n 20 $(@D)/analog_switch.log; exit 1; }
 	@grep -E '^(well|analog_switch:)' $(@D)/analog_switch.log
+
+# The isolated wells' junction capacitance, which no extraction carries, added to the extracted channel
+# for the stress bench at the cold corners. It gates nothing, so check does not call this. The script
+# reads the GDS with KLayout's Python module, which the pinned packages do not hold.
+.PHONY: well-caps
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+WELL_CAPS_RUNS ?= $(BUILD)/signoff/well_caps
+
+well-caps: all layout
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "well-caps: set KLAYOUT_PYTHON to a Python with klayout"; exit 1; }
+	$(KLAYOUT_PYTHON) benches/well_caps.py --out $(WELL_CAPS_RUNS)
+
+# The two mismatch rows at the fast corners, for doc/mismatch_corners.rst; signoff holds them at tt only,
+# so check does not call this. signoff exits 1 on a missed row as on a failed run, so the record's
+# generator checks that every sample ran.
+.PHONY: mismatch-corners
+MISMATCH_RUNS ?= $(BUILD)/signoff/mismatch_corners
+MISMATCH_CORNERS := ff_hot ff_cold
+
+mismatch-corners: all layout
+	for corner in $(MISMATCH_CORNERS); do \
+	  signoff sim signoff/trugate_mux.toml vgs --corner $$corner --samples 20 -j 2 --out $(MISMATCH_RUNS)/$$corner \
+	    || echo "mismatch-corners: signoff sim exited $$? at $$corner"; \
+	done
+	$(PYTHON_ENV)/bin/python doc/mismatch_corners.py $$(git rev-parse --short HEAD) $(addprefix $(MISMATCH_RUNS)/,$(MISMATCH_CORNERS))

@@ -13,6 +13,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 from measure import average, column, load_table  # noqa: E402
+from mismatch_corners import RecordError, corners_of, figures_of, read_values, spec_rows, spread_table  # noqa: E402
 from mux_post import QUIET  # noqa: E402
 from results_table import CONFIGURATION, limit_text, rows_of  # noqa: E402
 
@@ -60,8 +61,22 @@ def table(run, commit):
         about = row.get("about", row["name"]) + (" (stretch)" if row.get("stretch") else "")
         out += [f"   * - {row['name']}: {about}", f"     - {limit_text(row)}"] + [f"     - {cell}" for cell in cells]
         out += [f"     - {SOURCE.get(bench, bench)}"]
-    out += ["", wake_current(run)]
+    out += ["", *mismatch_spread(run), "", wake_current(run)]
     Path("doc/datasheet_rows.rst").write_text("\n".join(out) + "\n")
+
+
+def mismatch_spread(run):
+    """The two mismatch rows' spread over the seeds of the sign-off run, and where the fast corners' spread is."""
+    try:
+        rows = spec_rows()
+        values = read_values(run)
+        records = [{"corner": corner, "figures": figures_of(values, corner, rows)} for corner in corners_of(run)]
+    except RecordError as error:
+        raise SystemExit(f"datasheet: {error}")
+    corners = ", ".join(record["corner"] for record in records)
+    return ([f"The mismatch rows' spread over the seeds of the same run at {corners} is given below. Their spread at "
+             "ff_hot and ff_cold is given in the record \"Mismatch at the fast corners\" (``doc/mismatch_corners.rst``).",
+             ""] + spread_table(records, rows, "Switch V_GS over mismatch (V), sign-off run"))
 
 
 def wake_current(run):
