@@ -130,3 +130,9 @@ mismatch-corners: all layout
 	    || echo "mismatch-corners: signoff sim exited $$? at $$corner"; \
 	done
 	$(PYTHON_ENV)/bin/python doc/mismatch_corners.py $$(git rev-parse --short HEAD) $(addprefix $(MISMATCH_RUNS)/,$(MISMATCH_CORNERS))
+
+# Coupling of the drawn channel's swinging nodes to G, S, B and BP, from the last sign-off run's extraction
+.PHONY: couplings
+
+couplings:
+	python3 layout/couplings.py $(BUILD)/signoff/trugate_mux/netlists/analog_switch.spice

@@ -310,7 +310,7 @@ set keepout {}
 # high-impedance nodes near VSSH, so the clamp strings, the detectors and the mirror lines keep 2 um
 # from them, which cuts their coupling to a few tenths of a femtofarad
 set quiet {G S B BP NG K1 K3 K5 K7 K9 K11 K13 K15}
-set noisy {T X N1 N3 P1 P3 PB D DF DFN DN DD DDF PG PC F1 F2 F4 FB DC DFC}
+set noisy {T N1 N2 N3 P1 P2 P3 PB D DF DFN DN DD DDF PG PC F1 F2 F3 F4 FB DC DFC}
 
 proc clearance {net other} {
     if {($net in $::quiet && $other in $::noisy) || ($net in $::noisy && $other in $::quiet)} { return 2.0 }
@@ -504,31 +504,23 @@ proc put {command args} {
 # long devices in eight rows
 set left 4.3
 shelf $left
-foreach name {xon_m7 xon_m8} anode {T N1} cathode {N1 N3} {
-    put diode $name 0.42 10 $anode $cathode
+foreach name {xon_m7 xon_m8 xon_m9} anode {T N1 N2} cathode {N1 N2 N3} {
+    put diode $name 0.42 20 $anode $cathode
 }
 put row hole B {{xon_m4 nfet_g5v0d10v5 2 4 2 ON {PG B PC}}}
 
-# The V_GS sense and the one-way device from G sit in a p-well of their own at S, so their body is
-# the switch pair's
-put row hole S {
-    {xm4 nfet_g5v0d10v5 1 0.5 1 G {SNS S}}
-    {xon_m48 nfet_g5v0d10v5 4 0.5 4 X {T X T X T}}
-}
-# PB's switch, its idle sink and its catch, drawn apart from the boost node B, and FB's idle sink and
-# catch
-put row hole VSSH {
-    {xon_mt5 nfet_g5v0d10v5 1 0.5 1 DD {VSSH PB}}
-    {xon_mt8 nfet_g5v0d10v5 1 4 1 NHOLD {PB GND}}
-    {xon_mt9 nfet_g5v0d10v5 0.42 8 1 NHOLD {PB VSSH}}
-    {xon_m49 nfet_g5v0d10v5 0.42 8 1 NHOLD {FB VSSH}}
-    {xon_m50 nfet_g5v0d10v5 1 4 1 NHOLD {FB GND}}
-}
+# The V_GS sense sits in a p-well of its own at S, so its body is the switch pair's
+put row hole S {{xm4 nfet_g5v0d10v5 1 0.5 1 G {SNS S}}}
 
+# The detectors' upper limit diodes, with their bodies at VSSH
+put row hole VSSH {
+    {xon_m30 nfet_g5v0d10v5 1 1 1 D {D DC}}
+    {xon_m38 nfet_g5v0d10v5 1 1 1 DF {DF DFC}}
+}
 
 shelf $left
-foreach name {xon_mt1 xon_mt2} anode {T P1} cathode {P1 P3} {
-    put diode $name 0.63 5 $anode $cathode
+foreach name {xon_mt1 xon_mt2 xon_mt3} anode {T P1 P2} cathode {P1 P2 P3} {
+    put diode $name 0.63 10 $anode $cathode
 }
 put row hole VSSH {
     {xoff_m7 nfet_g5v0d10v5 2 0.5 1 S {S G}}
@@ -546,12 +538,10 @@ foreach pair {{11 13} {15 17} {19 21}} {
 
 shelf $left
 put row hole VSSH {{xoff_m23 nfet_g5v0d10v5 0.42 20 2 GND {K15 - VSSH}}}
-foreach n {14 15 16} anode {T F1 F2} cathode {F1 F2 F4} {
-    put diode xon_m$n 8 1 $anode $cathode 2
+foreach n {14 15 16 17} anode {T F1 F2 F3} cathode {F1 F2 F3 F4} {
+    put diode xon_m$n 4 1 $anode $cathode 2
 }
 put row hole VSSH {
-    {xon_m30 nfet_g5v0d10v5 1 1 1 D {D DC}}
-    {xon_m38 nfet_g5v0d10v5 1 1 1 DF {DF DFC}}
     {xon_m31 nfet_g5v0d10v5 1 1 2 {DC DFC} {DC VSSH DFC}}
     {xon_m44 nfet_g5v0d10v5 0.42 1 2 {ON_N D} {D VSSH DN}}
     {xon_m45 nfet_g5v0d10v5 0.42 1 2 {ON_N DF} {DF VSSH DFN}}
@@ -593,6 +583,13 @@ put row hole VSSH {
     {xoff_m6 nfet_g5v0d10v5 1 0.5 1 ON {NG VSSH}}
 }
 
+# PB's switch and its catch, drawn apart from the boost node B, and FB's catch
+put row hole VSSH {
+    {xon_mt5 nfet_g5v0d10v5 1 0.5 1 DD {VSSH PB}}
+    {xon_mt8 nfet_g5v0d10v5 1 4 1 NHOLD {PB GND}}
+    {xon_m50 nfet_g5v0d10v5 1 4 1 NHOLD {FB GND}}
+}
+
 # The peak detectors' sinks share one diffusion of 4 um fingers: M29 (D) at the left end, then
 # M37 (DF), whose 32 fingers of 2 um are drawn as 16 of 4 um to keep the row short
 shelf $left
@@ -603,7 +600,7 @@ put row hole VSSH [list \
     {xon_m6 nfet_g5v0d10v5 1 4 1 NHOLD {B VSSH}}]
 put row nwell VDDH {
     {xon_m3 pfet_g5v0d10v5 1 0.5 1 OFF_N {PG VDDH}}
-    {xon_m11 pfet_g5v0d10v5 4 0.5 1 S {X G}}
+    {xon_m11 pfet_g5v0d10v5 4 0.5 1 S {T G}}
     {xoff_m1 pfet_g5v0d10v5 0.5 8 1 PHOLD {BP VDDH}}
     {xoff_m2 pfet_g5v0d10v5 1 0.5 1 OFF {BP VDDH}}
 }

@@ -48,12 +48,12 @@ C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=PB}
 C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=NUNIT}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=VDDL}
 T {One finger: 10 nA} 1660 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=M7 W=14 L=4 nf=7 mult=1 ad=2.32 as=2.32 pd=18.32 ps=18.32 nrd=0.0207 nrs=0.0207 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=M7 W=16 L=4 nf=8 mult=1 ad=2.32 as=2.9 pd=18.32 ps=22.9 nrd=0.01812 nrs=0.01812 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l25 lab=NUNIT}
 C {lab_pin.sym} -20 200 0 0 {name=l26 lab=NUNIT}
 C {lab_pin.sym} 20 230 0 1 {name=l27 lab=GND}
 C {lab_pin.sym} 20 200 0 1 {name=l28 lab=GND}
-T {Seven DAC units: with N0 = 1 in hold_dac the code brackets VREF at every corner (code sweep)} 60 150 0 0 0.2 0.2 {}
+T {Eight DAC units: the unit carries about 2 nA at tt, so tt calibrates near mid-code} 60 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 320 200 0 0 {name=M8 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 340 170 0 1 {name=l29 lab=VDDH}
 C {lab_pin.sym} 300 200 0 0 {name=l30 lab=P1}

@@ -21,7 +21,12 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=U0}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=NUNIT}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=GND}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=GND}
-T {Always on: N0 = 1 unit, so the DAC spans 16:1} 60 -50 0 0 0.2 0.2 {}
+T {Always on: N0 = 2 units} 60 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 0 0 0 {name=M2 W=2 L=4 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=U0}
+C {lab_pin.sym} 300 0 0 0 {name=l6 lab=NUNIT}
+C {lab_pin.sym} 340 30 0 1 {name=l7 lab=GND}
+C {lab_pin.sym} 340 0 0 1 {name=l8 lab=GND}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 0 0 0 {name=M3 W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l9 lab=PHOLD}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=VDDL}

@@ -85,24 +85,30 @@ C {lab_pin.sym} 1620 170 0 1 {name=l_M47_t lab=PY}
 C {lab_pin.sym} 1580 200 0 0 {name=l_M47_g lab=PC}
 C {lab_pin.sym} 1620 230 0 1 {name=l_M47_bt lab=PC}
 C {lab_pin.sym} 1620 200 0 1 {name=l_M47_b lab=VDDH}
-T {Clamp switch: conducts while G is above S, and keeps X above S when the channel is off} 40 350 0 0 0.2 0.2 {}
+T {Clamp switch: conducts while G is above S} 40 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=M11 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l_M11_t lab=G}
 C {lab_pin.sym} -20 400 0 0 {name=l_M11_g lab=S}
-C {lab_pin.sym} 20 430 0 1 {name=l_M11_bt lab=X}
+C {lab_pin.sym} 20 430 0 1 {name=l_M11_bt lab=T}
 C {lab_pin.sym} 20 400 0 1 {name=l_M11_b lab=VDDH}
 T {Hold clamp diode: long lvt, each in its own isolated p-well} 360 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 400 0 0 {name=M7 W=0.42 L=10 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 400 0 0 {name=M7 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 340 370 0 1 {name=l_M7_t lab=T}
 C {lab_pin.sym} 300 400 0 0 {name=l_M7_g lab=T}
 C {lab_pin.sym} 340 430 0 1 {name=l_M7_bt lab=N1}
 C {lab_pin.sym} 340 400 0 1 {name=l_M7_b lab=N1}
 T {Hold clamp diode} 680 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 400 0 0 {name=M8 W=0.42 L=10 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 400 0 0 {name=M8 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 660 370 0 1 {name=l_M8_t lab=N1}
 C {lab_pin.sym} 620 400 0 0 {name=l_M8_g lab=N1}
-C {lab_pin.sym} 660 430 0 1 {name=l_M8_bt lab=N3}
-C {lab_pin.sym} 660 400 0 1 {name=l_M8_b lab=N3}
+C {lab_pin.sym} 660 430 0 1 {name=l_M8_bt lab=N2}
+C {lab_pin.sym} 660 400 0 1 {name=l_M8_b lab=N2}
+T {Hold clamp diode} 1000 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 400 0 0 {name=M9 W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 370 0 1 {name=l_M9_t lab=N2}
+C {lab_pin.sym} 940 400 0 0 {name=l_M9_g lab=N2}
+C {lab_pin.sym} 980 430 0 1 {name=l_M9_bt lab=N3}
+C {lab_pin.sym} 980 400 0 1 {name=l_M9_b lab=N3}
 T {Follower: gate on S, drain on VSSH, so no clamp current leaves through S} 1320 350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1280 400 0 0 {name=M10 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1300 370 0 1 {name=l_M10_t lab=N3}
@@ -115,18 +121,24 @@ C {lab_pin.sym} 1620 370 0 1 {name=l_M12_t lab=N3}
 C {lab_pin.sym} 1580 400 0 0 {name=l_M12_g lab=SH}
 C {lab_pin.sym} 1620 430 0 1 {name=l_M12_bt lab=S}
 C {lab_pin.sym} 1620 400 0 1 {name=l_M12_b lab=VSSH}
-T {Tracking clamp: the hold clamp's two diodes at W/L x 3} 40 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MT1 W=0.63 L=5 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.460317 nrs=0.460317 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Tracking clamp: three hold-clamp diodes at W/L x 3} 40 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=MT1 W=0.63 L=10 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.460317 nrs=0.460317 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l_MT1_t lab=T}
 C {lab_pin.sym} -20 600 0 0 {name=l_MT1_g lab=T}
 C {lab_pin.sym} 20 630 0 1 {name=l_MT1_bt lab=P1}
 C {lab_pin.sym} 20 600 0 1 {name=l_MT1_b lab=P1}
 T {Tracking clamp diode} 360 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 600 0 0 {name=MT2 W=0.63 L=5 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.460317 nrs=0.460317 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 600 0 0 {name=MT2 W=0.63 L=10 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.460317 nrs=0.460317 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 340 570 0 1 {name=l_MT2_t lab=P1}
 C {lab_pin.sym} 300 600 0 0 {name=l_MT2_g lab=P1}
-C {lab_pin.sym} 340 630 0 1 {name=l_MT2_bt lab=P3}
-C {lab_pin.sym} 340 600 0 1 {name=l_MT2_b lab=P3}
+C {lab_pin.sym} 340 630 0 1 {name=l_MT2_bt lab=P2}
+C {lab_pin.sym} 340 600 0 1 {name=l_MT2_b lab=P2}
+T {Tracking clamp diode} 680 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 600 0 0 {name=MT3 W=0.63 L=10 nf=1 mult=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 nrd=0.460317 nrs=0.460317 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 660 570 0 1 {name=l_MT3_t lab=P2}
+C {lab_pin.sym} 620 600 0 0 {name=l_MT3_g lab=P2}
+C {lab_pin.sym} 660 630 0 1 {name=l_MT3_bt lab=P3}
+C {lab_pin.sym} 660 600 0 1 {name=l_MT3_b lab=P3}
 T {Follower at W/L x 3 of M10} 1000 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 960 600 0 0 {name=MT4 W=6 L=1 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483333 nrs=0.0483333 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 980 570 0 1 {name=l_MT4_t lab=P3}
@@ -155,24 +167,30 @@ T {Divides the edge of PB that its well would couple to P3} 360 750 0 0 0.2 0.2 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 800 0 0 {name=C4 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 320 770 0 0 {name=l_C4_t lab=P3}
 C {lab_pin.sym} 320 830 0 0 {name=l_C4_b lab=S}
-T {Fast clamp diode: wide lvt in its own isolated p-well; three of 16 um hold the peak at ff_cold under 5 V} 680 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 800 0 0 {name=M14 W=16 L=1 nf=2 mult=1 ad=2.32 as=4.64 pd=17.16 ps=34.32 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {Fast clamp diode: wide lvt in its own isolated p-well} 680 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 800 0 0 {name=M14 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 660 770 0 1 {name=l_M14_t lab=T}
 C {lab_pin.sym} 620 800 0 0 {name=l_M14_g lab=T}
 C {lab_pin.sym} 660 830 0 1 {name=l_M14_bt lab=F1}
 C {lab_pin.sym} 660 800 0 1 {name=l_M14_b lab=F1}
 T {Fast clamp diode} 1000 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 800 0 0 {name=M15 W=16 L=1 nf=2 mult=1 ad=2.32 as=4.64 pd=17.16 ps=34.32 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 800 0 0 {name=M15 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 770 0 1 {name=l_M15_t lab=F1}
 C {lab_pin.sym} 940 800 0 0 {name=l_M15_g lab=F1}
 C {lab_pin.sym} 980 830 0 1 {name=l_M15_bt lab=F2}
 C {lab_pin.sym} 980 800 0 1 {name=l_M15_b lab=F2}
 T {Fast clamp diode} 1320 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 800 0 0 {name=M16 W=16 L=1 nf=2 mult=1 ad=2.32 as=4.64 pd=17.16 ps=34.32 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1280 800 0 0 {name=M16 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1300 770 0 1 {name=l_M16_t lab=F2}
 C {lab_pin.sym} 1260 800 0 0 {name=l_M16_g lab=F2}
-C {lab_pin.sym} 1300 830 0 1 {name=l_M16_bt lab=F4}
-C {lab_pin.sym} 1300 800 0 1 {name=l_M16_b lab=F4}
+C {lab_pin.sym} 1300 830 0 1 {name=l_M16_bt lab=F3}
+C {lab_pin.sym} 1300 800 0 1 {name=l_M16_b lab=F3}
+T {Fast clamp diode: four, onset about 1 V above the hold level} 1640 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 800 0 0 {name=M17 W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1620 770 0 1 {name=l_M17_t lab=F3}
+C {lab_pin.sym} 1580 800 0 0 {name=l_M17_g lab=F3}
+C {lab_pin.sym} 1620 830 0 1 {name=l_M17_bt lab=F4}
+C {lab_pin.sym} 1620 800 0 1 {name=l_M17_b lab=F4}
 T {Fast follower, sized for the peak of the boost at ff_cold} 40 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1000 0 0 {name=M20 W=16 L=0.5 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l_M20_t lab=F4}
@@ -325,18 +343,12 @@ C {lab_pin.sym} 340 1770 0 1 {name=l_M43_t lab=GND}
 C {lab_pin.sym} 300 1800 0 0 {name=l_M43_g lab=DFN}
 C {lab_pin.sym} 340 1830 0 1 {name=l_M43_bt lab=DDF}
 C {lab_pin.sym} 340 1800 0 1 {name=l_M43_b lab=GND}
-T {Catches PB at VSSH while the tracking clamp idles; off once PB sits above VSSH} 1040 1750 0 0 0.2 0.2 {}
+T {Catches PB at VSSH; off once PB sits above VSSH} 1040 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 1800 0 0 {name=MT8 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1020 1770 0 1 {name=l_MT8_t lab=GND}
 C {lab_pin.sym} 980 1800 0 0 {name=l_MT8_g lab=NHOLD}
 C {lab_pin.sym} 1020 1830 0 1 {name=l_MT8_bt lab=PB}
 C {lab_pin.sym} 1020 1800 0 1 {name=l_MT8_b lab=VSSH}
-T {One-way from G: T never falls below the strings, which discharge forward into their parking switches} 1360 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 1800 0 0 {name=M48 W=16 L=0.5 nf=4 mult=1 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1340 1770 0 1 {name=l_M48_t lab=X}
-C {lab_pin.sym} 1300 1800 0 0 {name=l_M48_g lab=X}
-C {lab_pin.sym} 1340 1830 0 1 {name=l_M48_bt lab=T}
-C {lab_pin.sym} 1340 1800 0 1 {name=l_M48_b lab=S}
 T {Holds DC against the fall of D} 1680 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1640 1800 0 0 {name=C5 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1640 1770 0 0 {name=l_C5_t lab=DC}
@@ -345,18 +357,6 @@ T {Holds DFC against the fall of DF} 40 1950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2000 0 0 {name=C6 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1970 0 0 {name=l_C6_t lab=DFC}
 C {lab_pin.sym} 0 2030 0 0 {name=l_C6_b lab=VSSH}
-T {Idle level of PB: a fifth of the hold sink, so the tracking string can discharge when S falls} 40 2150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 2200 0 0 {name=MT9 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 2170 0 1 {name=l_MT9_t lab=PB}
-C {lab_pin.sym} -20 2200 0 0 {name=l_MT9_g lab=NHOLD}
-C {lab_pin.sym} 20 2230 0 1 {name=l_MT9_bt lab=VSSH}
-C {lab_pin.sym} 20 2200 0 1 {name=l_MT9_b lab=VSSH}
-T {Idle level of FB: a fifth of the hold sink, so the fast string can discharge when S falls} 360 2150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 320 2200 0 0 {name=M49 W=0.42 L=8 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.690476 nrs=0.690476 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 340 2170 0 1 {name=l_M49_t lab=FB}
-C {lab_pin.sym} 300 2200 0 0 {name=l_M49_g lab=NHOLD}
-C {lab_pin.sym} 340 2230 0 1 {name=l_M49_bt lab=VSSH}
-C {lab_pin.sym} 340 2200 0 1 {name=l_M49_b lab=VSSH}
 T {Catches FB at VSSH; off once FB sits above VSSH} 680 2150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 640 2200 0 0 {name=M50 W=1 L=4 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 660 2170 0 1 {name=l_M50_t lab=GND}
