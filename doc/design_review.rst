@@ -232,3 +232,65 @@ the extracted channel, which the README's results table lists in full.
      - Every tap is behind 10 kohm (the transition bench keeps the 50 ohm source that its row names), and
        the vgs bench takes its peak over five turn-ons, with IN and OUT at 0/0, 4/0, 4/4, 0/4 and 2/0 V.
      - stress and vgs benches (``vgs_peak_v``, 4.56 V worst, ff_cold; 4.100 V over 20 seeds at tt)
+
+Findings of the review of the drawn channel
+-------------------------------------------
+
+The drawn channel of commit 62d2f09 was reviewed from its extraction and the benches' runs. Every row but
+``device_ratings`` was met at the five corners; the findings say why that row is missed and what else
+stood in the way. Unless a run is named, the figures are those of the sign-off run at commit c0f09f1 (a clean clone's ``bash .ci/run``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - S still floated at turn-on until G reached the pair's threshold, so G lifted it over the pair's
+       drains (margin -0.295 V at ss_cold) and the replica's S over its grounded drains on every wake.
+     - serious
+     - A small NMOS in a p-well at S, gated by G, senses the pair's own V_GS. Its drain SNS sets a latch
+       in the level shifter, and SH falls only once it is set. The replica has the same leaves.
+     - stress bench: the pair's drains are no longer among its worst junctions (note "S floating at turn-on");
+       vgs bench (``overlap_charge_pc`` 0.59 to 1.56 pC and ``overlap_ns`` 44 to 51 ns with IN and OUT at 4 V); mux bench (``settle_error_mv`` 0.908 mV worst at ff_hot, ``bbm_gap_ns`` 461 ns least at ss_hot)
+   * - R26
+     - The clamp strings are dragged at turn-off: T follows G down through M11 while N1 keeps its charge
+       (-0.340 V at ss_cold), and PB floats at VSSH and is coupled under it on a tap step.
+     - serious
+     - PB and FB have a catch, an NMOS from GND gated by NHOLD. A one-way connection from G (a thick
+       NMOS diode in a p-well at S) was drawn and removed the forward bias at T, but with the three-diode
+       hold clamp the DAC brackets VREF only at 16:1, the cold corners then calibrate at codes 0 and 1,
+       and ron_flatness was missed at ss_cold (1.435). It is not kept; T still follows G.
+     - stress bench (``rating_margin_v``, open on the pending list); note "One-way connection of the clamp
+       strings (tried, not kept)" with its runs and code sweep at commit ac0d57a
+   * - R27
+     - The drawn channel routed high-impedance nodes beside swinging ones at one 0.7 um rule (G to DFN
+       10.9 fF).
+     - serious
+     - The script's router keeps G, S, B, BP, NG and the keeper's inner nodes 2 um from the strings, the
+       detectors, PB, FB and the mirror lines. They are not drawn on hand-placed tracks.
+     - ``make couplings`` (table in the layout note: G to DFN 0.35 fF); DRC, LVS and the planted
+       layout fault of ``signoff/analog_switch.toml``
+   * - R28
+     - The mismatch rows ran their 20 seeds at tt only.
+     - moderate
+     - ``make mismatch-corners`` runs the vgs bench over 20 seeds at ff_hot and ff_cold and writes
+       ``doc/mismatch_corners.rst``, which the datasheet names.
+     - recorded run (``doc/mismatch_corners.rst``)
+   * - R29
+     - The stress bench rated one deck, with no EN fall, no tracking wake and no supply ramp.
+     - moderate
+     - The stress bench rates six decks: switching, EN dropped with channel 0 on, a tracking wake whose
+       step is applied at a select edge, and power-up with VDDL last, VDDL first and VSSH last with a tap
+       at 4 V. Each deck prints its own margin.
+     - stress bench (``rating_margin_*_v``); note "Stress bench"
+   * - R30
+     - No simulation carried the isolated wells' junction capacitance.
+     - moderate
+     - ``make well-caps`` adds each well's junction capacitance from the kit's diode models to the
+       extraction and runs the stress bench at ss_cold and ff_cold.
+     - recorded run (``doc/well_capacitance.rst``)

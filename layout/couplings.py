@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 QUIET = {"G": "g", "S": "s", "B": "xon_b", "BP": "xoff_bp"}
-SWINGING = {"T": "xon_t", "X": "xon_x", "N1": "xon_n1", "N3": "xon_n3", "P1": "xon_p1", "P3": "xon_p3",
+SWINGING = {"T": "xon_t", "N1": "xon_n1", "N2": "xon_n2", "N3": "xon_n3", "P1": "xon_p1", "P2": "xon_p2", "P3": "xon_p3",
             "PB": "xon_pb", "D": "xon_d", "DF": "xon_df", "DFN": "xon_dfn", "PG": "xon_pg", "PC": "xon_pc"}
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "a": 1e-18, "n": 1e-9}

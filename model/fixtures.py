@@ -47,6 +47,17 @@ def channel(name, tap, out, enable):
     return f"x{name} {tap} {out} {enable} PCAS NHOLD PHOLD VDDL VDDH VSSH 0 channel"
 
 
+def released(name):
+    """Start of a DC analysis with the channel's S released: the level shifter's sense latch is set by a
+    transient edge, which an operating point alone can resolve either way."""
+    return f".nodeset v(x{name}.xshift.sense)=0 v(x{name}.xshift.conducts)=1.8 v(x{name}.sh)=0"
+
+
+def held(name):
+    """Start of a transient with the channel's gate at its off level: S on its shunt, the latch clear."""
+    return f".nodeset v(x{name}.xshift.sense)=1.8 v(x{name}.xshift.conducts)=0 v(x{name}.sh)=1.8"
+
+
 def node(name, inner):
     """A node inside channel instance name, as ngspice names it after flattening."""
     return f"x{name}.xswitch.{inner}"
@@ -55,7 +66,7 @@ def node(name, inner):
 def ron_deck(code, step=0.25):
     """The driver's V_GS and the channel's drop over the input range, with the test current drawn from OUT."""
     circuit = supplies(code) + [
-        "ven EN 0 {vdd}", "vin IN 0 2", channel("ron", "IN", "OUT", "EN"), f"itest OUT 0 {TEST_CURRENT:g}"]
+        "ven EN 0 {vdd}", "vin IN 0 2", channel("ron", "IN", "OUT", "EN"), released("ron"), f"itest OUT 0 {TEST_CURRENT:g}"]
     control = ["op",
                f"let vgs_hold = v({node('ron', 'g')}) - v({node('ron', 's')})",
                "print vgs_hold",
@@ -69,7 +80,7 @@ def ron_deck(code, step=0.25):
 def pair_deck(code):
     """The switch pair's current at a fixed drop from IN to OUT, against its forced V_GS."""
     circuit = supplies(code) + [
-        "ven EN 0 {vdd}", "vin IN 0 2", f"vout OUT 0 {2 - PAIR_DROP:g}", channel("pair", "IN", "OUT", "EN"),
+        "ven EN 0 {vdd}", "vin IN 0 2", f"vout OUT 0 {2 - PAIR_DROP:g}", channel("pair", "IN", "OUT", "EN"), released("pair"),
         f"vg {node('pair', 'g')} 0 5"]
     control = ["dc vg 4.2 6.2 0.25",
                f"let pair_vgs = v({node('pair', 'g')}) - v({node('pair', 's')})",
@@ -83,7 +94,7 @@ def tap_deck(code):
     and off with OUT at 0 V, then at 4 V."""
     circuit = supplies(code) + [
         "ven_on EN_ON 0 {vdd}", "ven_off EN_OFF 0 0",
-        "vtap TAP 0 0", channel("tapon", "TAP", "OUT_ON", "EN_ON"), f"cadc OUT_ON 0 {SAMPLE_FARAD:g}",
+        "vtap TAP 0 0", channel("tapon", "TAP", "OUT_ON", "EN_ON"), released("tapon"), f"cadc OUT_ON 0 {SAMPLE_FARAD:g}",
         "vtapoff TAP_OFF 0 0", "vout_off OUT_OFF 0 0", channel("tapoff", "TAP_OFF", "OUT_OFF", "EN_OFF")]
     control = ["dc vtap 0 4 1",
                "let tap_on = -i(vtap)",
@@ -103,7 +114,7 @@ def states_deck(code):
     circuit = supplies(code) + [
         "ven_on EN_ON 0 {vdd}", "ven_off EN_OFF 0 0",
         f"vts TS 0 {TAP_VOLTAGE:g}", f"rts_on TS IN_ON {SOURCE_OHM:g}", f"rts_off TS IN_OFF {SOURCE_OHM:g}",
-        channel("ton", "IN_ON", "OUT_ON", "EN_ON"), f"rl_on OUT_ON 0 {LOAD_OHM:g}",
+        channel("ton", "IN_ON", "OUT_ON", "EN_ON"), released("ton"), f"rl_on OUT_ON 0 {LOAD_OHM:g}",
         channel("toff", "IN_OFF", "OUT_OFF", "EN_OFF"), f"rl_off OUT_OFF 0 {LOAD_OHM:g}"]
     probes = {"gate_on": node("ton", "g"), "source_on": node("ton", "s"), "out_on": "OUT_ON",
               "gate_off": node("toff", "g"), "source_off": node("toff", "s"), "out_off": "OUT_OFF"}
@@ -120,7 +131,7 @@ def ramp_deck(code, gate_start, gate_stop, ramp_seconds, hold=5e-9):
     circuit = supplies(code) + [
         "ven EN 0 {vdd}",
         f"vts TS 0 {TAP_VOLTAGE:g}", f"rts TS IN {SOURCE_OHM:g}",
-        channel("ramp", "IN", "OUT", "EN"), f"rl OUT 0 {LOAD_OHM:g}",
+        channel("ramp", "IN", "OUT", "EN"), held("ramp"), f"rl OUT 0 {LOAD_OHM:g}",
         f"vg {node('ramp', 'g')} 0 dc {gate_start:.6g} pwl(0 {gate_start:.6g} {hold:g} {gate_start:.6g} "
         f"{hold + ramp_seconds:g} {gate_stop:.6g})",
     ]
@@ -174,7 +185,8 @@ def release_deck(code, holds, falls, stop):
     for index, (gate, source) in enumerate(holds):
         name = f"release{index}"
         circuit += [f"vin{index} IN{index} 0 {source:.6g}", f"vout{index} OUT{index} 0 {source:.6g}",
-                    channel(name, f"IN{index}", f"OUT{index}", "EN"), f"vg{index} {node(name, 'g')} 0 {gate:.6g}"]
+                    channel(name, f"IN{index}", f"OUT{index}", "EN"), released(name),
+                    f"vg{index} {node(name, 'g')} 0 {gate:.6g}"]
         saves.append(f"vg{index}#branch")
         lets.append(f"let gate_current{index} = i(vg{index})")
         columns.append(f"gate_current{index}")
@@ -241,7 +253,7 @@ def noise_deck(code, tap_voltage, switch_ohm=None):
         f"cadc OUT 0 {SAMPLE_FARAD:g}",
     ]
     if switch_ohm is None:
-        circuit.append(channel("noise", "IN", "OUT", "EN"))
+        circuit += [channel("noise", "IN", "OUT", "EN"), released("noise")]
     else:
         circuit.append(f"rsw IN OUT {switch_ohm:.6g}")
     control = ["option sparse",

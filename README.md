@@ -16,6 +16,7 @@ driver's gate-source voltage equals VREF, and the code then tracks VREF one step
                       │     │      G ◄── off_driver (boost C_off)         │
                       │     └────────────▲─────────────▲─────────────────┘
  CH_EN[k] (1.8 V) ──► level_shifter ── SH, ON/ON_N (VSSH..VDDL), OFF_N/OFF (VDDH..VDDH-3.5 V)
+                        ▲ SNS: the pair's own V_GS sense, which lets SH fall once the pair conducts
  IBIAS ─► bias_gen ─► hold_dac ◄─ DAC[3:0] ── NHOLD / PHOLD ─► every driver and the replica
  VREF ──────────────► comparator ◄── GREP ◄── replica (the channel's leaves at full size, IN = OUT = GND)
  CLK, EN, SEL[1:0], TRIM ─► trugate_ctrl (SystemVerilog) ─► CH_EN[3:0], DAC[3:0], REP_EN, CMP_EN ◄─ CMP_OUT
@@ -23,80 +24,90 @@ driver's gate-source voltage equals VREF, and the code then tracks VREF one step
 
 ## Results
 
-The figures below come from one run of `signoff run signoff/trugate_mux.toml` at commit 5d5c0cd (a
-clean clone's `bash .ci/run` at that commit), at the five corners tt (27 C), ss_cold and ff_cold (-20 C), ss_hot and ff_hot
-(85 C), each with its own supplies and passives, and over 20 mismatch seeds at tt for the two mismatch
-rows. Every channel in these benches is the extraction of the drawn analog_switch (capacitance only),
-inside the whole mux or its one- and two-channel tops. The replica, the level shifters, the bias, the
-DAC and the comparator have no layout and are simulated from their schematics, so signoff reports each
-transistor row as "schematic" in the column "Netlist". "At tt" is the
-typical figure and "Worst" the worst over every corner of the row. The logic rows come from the logic's
-Icarus bench and its OpenROAD flow, which no transistor corner bears on. The table is printed by
-`python3 doc/results_table.py` from the run's `spec/values.csv`. That run took 394.1 CPU-minutes (user plus
-system), against a budget of 200, at four runs at a time on 8 cores with the machine to itself, so the
-budget is missed and stands on the pending list. The circuits, layout and benches are those of 31baa67,
-whose clean-clone run took 181.0 CPU-minutes; the turn-off fixtures of the model bench added since take
-about 50 s a corner (the model bench alone at tt: 33 s at 31baa67, 83 s at 5d5c0cd), so about 8 minutes
-with the planted fault that reruns it. The rest of the rise came with the same benches on this machine
-in this session, and its cause was not found.
+The figures below come from one run of `signoff run signoff/trugate_mux.toml` at commit c0f09f1 (a clean
+clone's `bash .ci/run` at that commit, beside the shared documents, with an empty HOME and nothing else
+running), at the five corners tt (27 C), ss_cold and ff_cold (-20 C), ss_hot and ff_hot (85 C), each with its
+own supplies and passives, and over 20 mismatch seeds at tt for the two mismatch rows. Every channel in
+these benches is the extraction of the drawn analog_switch (capacitance only), inside the whole mux or its
+one- and two-channel tops. The replica, the level shifters, the bias, the DAC and the comparator have no
+layout and are simulated from their schematics, so signoff reports each transistor row as "schematic" in
+the column "Netlist". "At tt" is the typical figure and "Worst" the worst over every corner of the row. The
+logic rows come from the logic's Icarus bench and its OpenROAD flow, which no transistor corner bears on.
+The table is printed by `python3 doc/results_table.py` from the run's `spec/values.csv`. That run took
+251.3 CPU-minutes (user plus system), against a budget of 200, so the budget is missed and stands on the
+pending list.
 
 | Row | Limit | At tt | Worst, where | Status | Netlist |
 |---|---|---|---|---|---|
 | function_tt | ≥ 4 channels | 4 | 4, tt | met | schematic |
 | function | ≥ 4 channels | 4 | 4, tt | met | schematic |
-| settle | ≤ 1 mV | 0.5465 | 0.7849, ff_hot | met | schematic |
-| break_before_make | ≥ 10 ns | 493.3 | 469.4, ss_hot | met | schematic |
-| static_current | ≤ 0.5 uA | 0.3127 | 0.3127, tt | met | schematic |
-| ron_max | ≤ 200 ohm | 74.59 | 93.34, ss_hot | met | schematic |
-| ron_flatness | ≤ 1.1 | 1.017 | 1.031, ff_cold | met | schematic |
-| t_on | ≤ 250 ns | 52.3 | 62.61, ss_hot | met | schematic |
-| t_off | ≤ 250 ns | 73.38 | 79.4, ss_hot | met | schematic |
-| vgs_settled | ≥ 2.6 V | 2.961 | 2.937, ff_hot | met | schematic |
-| vgs_peak | ≤ 5 V | 4.063 | 4.559, ff_cold | met | schematic |
-| vgs_settled_mismatch | ≥ 2.6 V | none | 2.787, tt sample 5 | met | schematic |
-| vgs_peak_mismatch | ≤ 5 V | none | 4.129, tt sample 13 | met | schematic |
-| tap_current | ≤ 5 nA | 1.332 | 1.955, ss_cold | met | schematic |
-| device_ratings | ≥ 0 V | -0.315 | -0.3403, ss_cold | missed | schematic |
-| start_up | ≤ 0.3 V | 0.2003 | 0.2308, ss_hot | met | schematic |
-| off_isolation | ≤ -70 dB | -95 | -94.05, ss_cold | met (stretch) | schematic |
-| ron_stretch | ≤ 120 ohm | 74.59 | 93.34, ss_hot | met (stretch) | schematic |
-| model_t_on | ≤ 15 % | 3.227 | 6.725, ss_hot | met | schematic |
+| settle | ≤ 1 mV | 0.07079 | 0.9078, ff_hot | met | schematic |
+| break_before_make | ≥ 10 ns | 488.7 | 461.4, ss_hot | met | schematic |
+| static_current | ≤ 0.5 uA | 0.315 | 0.315, tt | met | schematic |
+| ron_max | ≤ 200 ohm | 75.51 | 94.57, ss_hot | met | schematic |
+| ron_flatness | ≤ 1.1 | 1.031 | 1.039, ff_cold | met | schematic |
+| t_on | ≤ 250 ns | 52.33 | 63.37, ss_hot | met | schematic |
+| t_off | ≤ 250 ns | 75.96 | 84, ss_hot | met | schematic |
+| vgs_settled | ≥ 2.6 V | 2.96 | 2.937, ff_hot | met | schematic |
+| vgs_peak | ≤ 5 V | 4.1 | 4.591, ff_cold | met | schematic |
+| vgs_settled_mismatch | ≥ 2.6 V | none | 2.839, tt sample 15 | met | schematic |
+| vgs_peak_mismatch | ≤ 5 V | none | 4.131, tt sample 4 | met | schematic |
+| tap_current | ≤ 5 nA | 1.377 | 3.418, ss_cold | met | schematic |
+| device_ratings | ≥ 0 V | -0.3368 | -0.3867, ff_cold | missed | schematic |
+| start_up | ≤ 0.3 V | 0.2168 | 0.2415, ss_hot | met | schematic |
+| off_isolation | ≤ -70 dB | -94.81 | -93.26, ss_cold | met (stretch) | schematic |
+| ron_stretch | ≤ 120 ohm | 75.51 | 94.57, ss_hot | met (stretch) | schematic |
+| model_t_on | ≤ 15 % | none | none | not measured | none |
 | logic_bench | ≤ 0 | 0 | 0, tt | met | configured |
 | logic_reset | ≤ 0 | 0 | 0, tt | met | configured |
 | calibration_clocks | ≤ 64 clocks | 62 | 62, tt | met | configured |
 | flow_violations | ≤ 0 | 0 | 0, tt | met | configured |
 | flow_setup_slack | ≥ 0 ns | 96.11 | 96.11, tt | met | configured |
 | flow_hold_slack | ≥ 0 ns | 0.1083 | 0.1083, tt | met | configured |
-| replica_reenable_peak | ≤ 5 V | 3.538 | 4.436, ff_hot | met | schematic |
-| model_t_on_settled | ≤ 250 ns | 50.53 | 57.99, ss_hot | met | schematic |
-| model_t_off | ≤ 15 % | 0.948 | 1.588, ff_hot | met | schematic |
+| replica_reenable_peak | ≤ 5 V | 3.539 | 4.426, ff_hot | met | schematic |
+| model_t_on_settled | ≤ 250 ns | none | none | not measured | none |
+| model_t_off | ≤ 15 % | none | none | not measured | none |
 
-One row is missed and stands on the pending list with its cause: `device_ratings`, on the extracted
-channel. The wells and wires of the floating clamp strings, which the schematic does not have, lag G and
-S on the edges and forward-bias a few junctions by up to 0.34 V beyond the 0.3 V that the stress bench
-allows. Three attempts are recorded in the note "Junction margins on the extracted channel"; the best,
-capacitors and well changes added to the extracted netlist, reached -0.082 V at ss_cold and is not drawn. The model agrees with the
-transistors' turn-on within 1.6 to 6.7 % (row `model_t_on`) and, in the model records of 210d139, with
-their turn-off within 0.41 to 1.6 % (own row `model_t_off`); `doc/model.rst` describes it. The four
-planted faults (boost delay capacitor, boost capacitor size, tracking step, switch gate via) were each
-caught in that run. `doc/datasheet.rst` gives every row with its source and the datasheet's curves.
+That run ended in `SIGNOFF FAIL trugate_mux`. Besides `device_ratings`, which stands open, the model bench
+stopped at four corners: its DC fixtures left the level shifter's new sense latch to the operating point,
+which could resolve it with S still on its shunt, so the pair's fit failed, and the planted fault on the
+boost capacitor could not be judged. The fixtures now start those analyses from the latch's state, and
+`signoff sim signoff/trugate_mux.toml model` at the five corners, on the circuits of c0f09f1 with the mended
+fixtures, gave model_t_on 0.98 to 5.93 %, model_t_on_settled 48.7 to 61.4 ns and model_t_off 0.25 to 2.16 %,
+all met, and with the planted C_on fault applied to a copy the same bench put model_t_on_settled at
+819 ns at ss_cold, so the fault is caught. The same run's transistor on-resistance from the ron fixture reads 497 to 998 ohm against 55 to 95
+ohm from the transient benches, so that fixture's DC sweep still loses the latch and stands on the pending
+list.
 
-The drawn channel core has its own configuration, `signoff/analog_switch.toml`, which passes DRC in the
-kit's KLayout deck and in Magic's full rules, LVS, extraction, its area row (14659 um2 against 22500 um2)
-and its bench row (on-resistance at the hold code 8, 93.9 ohm worst against 200 ohm), and catches its
-planted layout fault.
+`device_ratings` is missed on the extracted channel by up to 0.387 V beyond the 0.3 V of forward bias that
+the stress bench allows. The stress bench now rates six decks: the switching deck, EN dropped with a channel
+on, a tracking wake whose step lands at a select edge, and power-up with VDDL last, VDDL first and VSSH last
+with a tap at 4 V. The causes left are the top hold-clamp diode's body at turn-off (T still follows G), and
+nodes of the detectors and the level shifter while a supply is absent at power-up. Three attempts on the
+reviewed design are recorded in the note "Junction margins on the extracted channel". The best figure,
+-0.061 V over the switching deck, came from a one-way connection from G to the clamp strings, which missed
+ron_flatness at ss_cold and is described in the note "One-way connection of the clamp strings (tried, not
+kept)". V_GS 2 us after a turn-on with 4 V in and OUT at 0 V is 533 to 720 mV below its settled value,
+against an aim of 100 mV, and stands on the pending list too. `doc/datasheet.rst` gives every row with its
+source and the datasheet's curves.
+
+The drawn channel core has its own configuration, `signoff/analog_switch.toml`, which in the same run passed
+DRC in the kit's KLayout deck and in Magic's full rules, LVS, extraction, its area row (15338 um2 against
+22500 um2) and its bench row (on-resistance at the hold code 8, 94.0 ohm worst against 200 ohm), and caught
+its planted layout fault: `SIGNOFF PASS analog_switch`.
 
 ![analog_switch layout](doc/analog_switch_layout.png)
 
-The code sweep of `doc/code_sweep.rst` gives the calibrated code at each corner and the drift of V_GS at a
-held code, and `doc/crossings.rst` gives every row at the crossings of the corners' ranges, misses
-included, from a run at commit 0b5549a with the extracted channels. Outside the corners, static_current
-is missed at ff_hot with low passives (0.601 uA; the row is stated at tt), and device_ratings is missed at
-every crossing, as at the corners. The open items are listed in `signoff/pending`, which every sign-off run prints.
+The code sweep of `doc/code_sweep.rst` (commit 8705c65) gives
+the calibrated code at each corner and the drift of V_GS at a held code, and `doc/crossings.rst` gives every
+row at the crossings of the corners' ranges from a run at commit 0b5549a. `doc/mismatch_corners.rst` and
+`doc/well_capacitance.rst` record the mismatch rows at ff_hot and ff_cold and the stress bench with the
+isolated wells' junction capacitance, each with the commit it ran at. The open items are listed in
+`signoff/pending`, which every sign-off run prints.
 
-`signoff run --release -j 4 signoff/trugate_mux.toml` ran once at commit 9035df1 and ended in `SIGNOFF FAIL
-trugate_mux`: the lock and the three planted faults passed, and the spec check failed on device_ratings
-(24 of 25 items passed), the one row that stands open with three recorded attempts.
+`signoff run --release` was not run on this design: one full run takes about 75 minutes here, and with
+`device_ratings` open its verdict can only be a fail. The last release run, at commit 9035df1, ended in
+`SIGNOFF FAIL trugate_mux` on device_ratings alone.
 
 ## Use
 
@@ -116,6 +127,9 @@ The build also uses ngspice 45 with XSPICE, xschem, Icarus Verilog, Yosys and Op
 | `make logic`, `make flow` | The logic's self-checking bench, and the logic through the stock OpenROAD flow on sky130hd |
 | `make datasheet` | Writes the datasheet's table and plots from the last sign-off run in `build/signoff/trugate_mux` |
 | `make tracking` | Channel 0 at ss_hot and ss_cold, started from the code found at the other corner, over eight wakes (about 4.6 ms each, not part of CI) |
+| `make well-caps` | Adds each isolated well's junction capacitance, from the kit's diode models, to the extracted channel and runs the stress bench at ss_cold and ff_cold (`doc/well_capacitance.rst`, not part of CI; set `KLAYOUT_PYTHON` to a Python with the klayout module) |
+| `make mismatch-corners` | The vgs bench over 20 mismatch seeds at ff_hot and ff_cold, and `doc/mismatch_corners.rst` from it (about 60 CPU-minutes, not part of CI) |
+| `make couplings` | Prints the coupling of the drawn channel's swinging nodes to G, S, B and BP from the last sign-off run's extraction |
 
 `make` alone builds the leaf netlists from `xschem/`, compiles the logic for co-simulation and installs
 the pinned Python packages in `build/venv`.
@@ -155,7 +169,9 @@ tracking runs from there. Hold TRIM_LOAD and TRIM steady from before EN rises un
 
 After calibration SEL is sampled at each rising clock edge into a register, and the channel enables are
 decoded from that register. A select of another channel turns every channel off at that edge and turns
-the new one on at the next falling edge, so there is half a clock of break-before-make. Settling is
+the new one on at the next falling edge, so there is half a clock of break-before-make. The new channel's S
+stays on its shunt until a small device beside the pair senses that the pair conducts, so S never floats
+while its gate rises. Settling is
 counted from the sampling edge. The logic's ports, timing and testbench are described in
 `doc/notes/logic.md`.
 

@@ -38,3 +38,43 @@ VSSH well, and DFN routed away from G. It leaves PB 0.38 V under VSSH on a tap s
 with 1 mV of margin at turn-on, so it meets neither the row nor a margin worth drawing at ss_cold alone,
 and the other corners were not run. PB needs a driven idle level rather than more capacitance, because
 any capacitance at PB slows the tracking clamp's release at turn-on.
+
+## The drawn channel after its review
+
+The review of the drawn channel traced the misses to the circuit and the routing. The design now holds S
+on its shunt until the pair conducts (see "S floating at turn-on"), puts the limiters M30 and M38 in the
+VSSH well with 3 x 3 um capacitors at DC and DFC, gives PB and FB a catch (an NMOS from GND gated by NHOLD),
+puts 6 x 6 um on NG, and keeps the quiet nodes 2 um from the swinging ones in the layout. The stress bench
+now rates six decks (see the note on the stress bench). In the clean-clone sign-off run of commit c0f09f1 the
+row reads, by deck and corner:
+
+| Deck | ss_cold | tt | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| switching | -0.309 | -0.301 | -0.314 | -0.285 | -0.229 |
+| EN dropped with channel 0 on | -0.313 | -0.301 | -0.310 | -0.280 | -0.241 |
+| tracking wake | -0.328 | -0.337 | -0.324 | -0.299 | -0.331 |
+| power-up, VDDL last | -0.352 | -0.257 | -0.167 | -0.116 | -0.345 |
+| power-up, VDDL first | -0.154 | -0.017 | +0.058 | +0.009 | -0.103 |
+| power-up, VSSH last, tap at 4 V | -0.387 | -0.323 | -0.211 | -0.161 | -0.387 |
+
+| Junction or rating | Worst | Deck | Cause |
+|---|---|---|---|
+| Top hold-clamp diode, its body N1 over T | -0.337 | switching, EN drop, wake | M11 pulls T down with G at turn-off while N1 keeps its charge |
+| DD over the GND n-well of its PMOS | -0.387 | VSSH last, ss_cold and ff_cold | the detector's buffers sit between VSSH and GND and have no supply while VSSH is at GND, so VDDH's ramp lifts DD |
+| The level shifter's MP5 drain over its n-well at VDDL | -0.352 | VDDL last | the release driver's output is lifted while VDDL is absent |
+| G over VDDH at M2C | -0.154 | VDDL first | G is lifted past VDDH while VDDH ramps |
+| Lowest hold-clamp diode's gate to source, over 1.98 V | -0.331 | wake | the diode carries the boost's excess at the peak (ff_cold) |
+| Top tracking-clamp diode, its body P1 over T | -0.345 | VDDL last | P1 keeps its charge while T falls (ff_cold) |
+
+## Attempts on the reviewed design
+
+| Attempt | Change | Least margin | What it showed |
+|---|---|---|---|
+| 1 | On the extraction of 62d2f09, by hand: the S sense and its latch, the limiters in the VSSH well, the PB catch | -0.338 V at ss_cold, -0.310 V at tt, -0.253 V at ff_cold (switching deck) | the pair's drains, the replica's S, DC, DFC and PB left the list; N1 over T stayed, and the NAND's new stack node went under GND |
+| 2 | Drawn at commit ac0d57a: attempt 1, a one-way connection from G to the strings, the DAC at 16:1, the quiet-node clearances | +0.052 V at ss_cold, -0.010 V at tt, +0.019 V at ff_cold, -0.029 V at ss_hot, -0.061 V at ff_hot (switching deck) | the clamp diodes left the list; NG and the keeper node K15 were left near VSSH. Not kept: ron_flatness was missed at ss_cold (1.435), see "One-way connection of the clamp strings" |
+| 3 | Drawn at commit c0f09f1: attempt 2 without the one-way connection and at 8.5:1, with 6 x 6 um on NG | -0.387 V at ff_cold and ss_cold over the six decks (switching deck -0.314 V worst, ss_hot) | every other row met at the five corners; the table above |
+
+The best figure, -0.061 V over the switching deck, is attempt 2's, which misses ron_flatness. A one-way
+connection that keeps the three-diode hold clamp needs a hold current that follows the stack's temperature
+coefficient, and the power-up decks need the detectors' buffers and the release driver held while their
+supplies are absent.

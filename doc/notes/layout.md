@@ -18,3 +18,35 @@ Failures met while analog_switch was drawn in its Magic Tcl script, with the fix
 After the circuit changes (the off follower among the VSSH devices, sixteen keeper devices, M37 at 64 um,
 C_off 12 x 12 um, C_on 14 x 14 um, M_on at 4 um) the script passed DRC and LVS at its first run; only the
 router's restart order changed.
+
+## Clearances of the quiet nodes
+
+The script's router kept every net 0.7 um from every other, so high-impedance nodes ran beside swinging
+ones: G to DFN 10.9 fF, D to DF 12.4 fF, B to PG 5.5 fF (extraction of commit 62d2f09). G, S, B, BP, NG and
+the keeper's inner nodes now keep 2 um from the clamp strings, the detectors, PB, FB and the mirror lines,
+and 0.7 um from everything else. `make couplings` prints the coupling of each swinging node to G, S, B and
+BP from the last sign-off run's extraction, with `layout/couplings.py`.
+
+| Failure | Fix |
+|---|---|
+| Wider clearances left no room for the routes of DC, DFC and FB | The detectors' limit diodes M30 and M38 moved to a small row of their own on the first shelf |
+| The first shelf grew to 171 um wide | PB's switch and the two catches moved to the shelf of the off driver's mirror |
+
+Coupling of the swinging nodes to the quiet ones, printed by `make couplings` from the extraction of the
+clean-clone sign-off run of commit c0f09f1. G to DFN was 10.9 fF before the clearances.
+
+| Node | to G (fF) | to S (fF) | to B (fF) | to BP (fF) | Sum (fF) |
+|---|---|---|---|---|---|
+| T | 2.69 | 0.72 | 1.49 | 0.76 | 5.66 |
+| N1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| N2 | 0.01 | 0.00 | 0.01 | 0.00 | 0.01 |
+| N3 | 0.15 | 1.74 | 0.20 | 0.00 | 2.09 |
+| P1 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| P2 | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 |
+| P3 | 0.31 | 4.07 | 0.34 | 0.29 | 5.02 |
+| PB | 0.18 | 0.74 | 0.27 | 0.32 | 1.52 |
+| D | 0.58 | 0.33 | 0.34 | 0.00 | 1.26 |
+| DF | 0.49 | 0.58 | 0.38 | 0.08 | 1.53 |
+| DFN | 0.35 | 0.53 | 0.00 | 0.21 | 1.09 |
+| PG | 0.30 | 0.38 | 1.46 | 0.65 | 2.79 |
+| PC | 1.46 | 0.12 | 0.82 | 0.31 | 2.71 |

@@ -31,9 +31,9 @@ channel is off. The replica has the same leaves, so its S is held the same way.
 
 For the time between the pair's threshold and SH falling, the shunt draws charge from the tap through the
 pair. The vgs bench prints it for a turn-on with IN and OUT at 4 V (`overlap_charge_pc`) with the time from
-CH_EN to SH falling (`overlap_ns`): 0.59 pC and 44 ns at ff_cold and 1.19 pC and 51 ns at ss_cold (vgs
-bench at commit ac0d57a, nominal). The tap's 10 kohm and the ADC capacitor recover it well inside the
-settling time.
+CH_EN to SH falling (`overlap_ns`): 0.59 pC and 44 ns at ff_cold, up to 1.56 pC and 51 ns at ss_cold (clean-
+clone sign-off run of commit c0f09f1). The tap's 10 kohm and the ADC capacitor recover it well inside the
+settling time: the mux bench's settling error is at most 0.908 mV (ff_hot) in the same run.
 
 | Failure | Cause | Fix |
 |---|---|---|
