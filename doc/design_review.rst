@@ -280,7 +280,8 @@ stood in the way. Unless a run is named, the figures are those of the sign-off r
      - moderate
      - ``make mismatch-corners`` runs the vgs bench over 20 seeds at ff_hot and ff_cold and writes
        ``doc/mismatch_corners.rst``, which the datasheet names.
-     - recorded run (``doc/mismatch_corners.rst``)
+     - recorded run (``doc/mismatch_corners.rst``, at commit 24adbee, whose circuits are those of c0f09f1):
+       settled V_GS at least 2.764 V (ff_hot, mean less 3 sigma 2.619 V), peak at most 4.624 V (ff_cold)
    * - R29
      - The stress bench rated one deck, with no EN fall, no tracking wake and no supply ramp.
      - moderate

@@ -141,7 +141,7 @@ def page(records, commit, rows):
             "mismatch seeds, and the sign-off run holds them at tt only. This record runs the same bench at the fast "
             "corners, where the settled and the peak V_GS of the corners themselves lie nearest their limits. Every "
             "figure below comes from ``signoff sim signoff/trugate_mux.toml vgs --corner CORNER --samples "
-            f"{count} -j 2`` at commit {commit}, at {corners}, with seeds 1 to {count} (sample k takes seed k) and the "
+            f"{count}`` at commit {commit}, at {corners}, with seeds 1 to {count} (sample k takes seed k) and the "
             "channel extracted from its layout (capacitance only). The settled figure is vgs_min_v, the least of the "
             "three settled V_GS at 0, 2 and 4 V in, and the peak is vgs_peak_v over every edge. Sigma is the sample "
             "standard deviation. The bound is the mean less three sigma for the settled figure and the mean plus "
