@@ -277,3 +277,28 @@ The fix set of that note was tuned without these capacitances, so it must be che
 
 The run at zero bias took 770 CPU-seconds (user plus system) for its four stress runs, and the run at
 4 V took 796, both at two runs at a time on a machine that others shared.
+
+On the design of c0f09f1
+------------------------
+
+``make well-caps`` ran again on the channel as drawn at commit c0f09f1, whose stress bench rates six decks
+(the switching deck, EN dropped, a tracking wake and three power-up orders). It found 34 wells and added
+1163 fF at ff_cold at zero bias. The bare extraction reproduces the clean-clone sign-off run of c0f09f1.
+
+.. list-table:: rating_margin_v over the six decks, at least 0 V, wells at zero bias
+   :header-rows: 1
+
+   * - Corner
+     - Bare extraction
+     - Wells at zero bias
+   * - ss_cold
+     - -0.3865 (missed)
+     - -0.5546 (missed)
+   * - ff_cold
+     - -0.3867 (missed)
+     - -0.9111 (missed)
+
+With the wells the top diodes of the hold and tracking clamps (N1 and P1 over T) forward-bias further on
+the power-up decks (down to -0.465 V with VSSH last), and at ff_cold the hold clamp's lowest diode sees
+still more than 1.98 V from gate to source, which sets the -0.911 V. The wells' capacitance makes every
+cause of the note "Junction margins on the extracted channel" worse and adds none of its own.
