@@ -294,4 +294,5 @@ stood in the way. Unless a run is named, the figures are those of the sign-off r
      - moderate
      - ``make well-caps`` adds each well's junction capacitance from the kit's diode models to the
        extraction and runs the stress bench at ss_cold and ff_cold.
-     - recorded run (``doc/well_capacitance.rst``)
+     - recorded run (``doc/well_capacitance.rst``) on the design of c0f09f1: -0.555 V at ss_cold and -0.911 V
+       at ff_cold with the wells, against -0.387 V on the bare extraction
