@@ -47,15 +47,19 @@ def channel(name, tap, out, enable):
     return f"x{name} {tap} {out} {enable} PCAS NHOLD PHOLD VDDL VDDH VSSH 0 channel"
 
 
+def latch_start(name, conducting):
+    """A .nodeset for the channel's sense latch, which a transient edge sets and an operating point alone
+    can resolve either way: conducting starts it set, with S released; otherwise clear, with S on its shunt."""
+    sense, conducts, shunt = (0, 1.8, 0) if conducting else (1.8, 0, 1.8)
+    return f".nodeset v(x{name}.xshift.sense)={sense} v(x{name}.xshift.conducts)={conducts} v(x{name}.sh)={shunt}"
+
+
 def released(name):
-    """Start of a DC analysis with the channel's S released: the level shifter's sense latch is set by a
-    transient edge, which an operating point alone can resolve either way."""
-    return f".nodeset v(x{name}.xshift.sense)=0 v(x{name}.xshift.conducts)=1.8 v(x{name}.sh)=0"
+    return latch_start(name, True)
 
 
 def held(name):
-    """Start of a transient with the channel's gate at its off level: S on its shunt, the latch clear."""
-    return f".nodeset v(x{name}.xshift.sense)=1.8 v(x{name}.xshift.conducts)=0 v(x{name}.sh)=1.8"
+    return latch_start(name, False)
 
 
 def node(name, inner):
