@@ -44,7 +44,7 @@ Pins
    * - TAP0..TAP3
      - in/out
      - 0 to 4 V
-     - each behind a 10 kohm board resistor
+     - each behind a 10 kohm board resistor, with no capacitor on the pin
    * - OUT
      - in/out
      - 0 to 4 V
@@ -64,7 +64,8 @@ Pins
    * - EN
      - in
      - 1.8 V
-     - low resets the logic and turns every channel off
+     - low resets the logic and turns every channel off; raise it at least 525 us after the supplies and
+       IBIAS are within range (see Operation)
    * - SEL[1:0]
      - in
      - 1.8 V
@@ -102,9 +103,24 @@ powered down. Two clocks after EN passes its synchronizer the replica and the co
 Four clocks later the logic decides one DAC bit every 14 clocks, MSB first, and keeps a bit while the
 replica's gate stays below VREF. Calibration ends at clock 62 after EN rises.
 
+Raise EN only once the supplies and IBIAS have been within range for at least 525 us. A search started
+earlier, while the bias and hold lines still charge, lands on a wrong code, which tracking then corrects by
+one step per wake at select edges. The wait comes from the bench ``enable_wait`` (``signoff sim
+signoff/trugate_mux.toml enable_wait --corner ss_cold --at wait=...`` at commit 9b78d20), with every supply,
+VREF and IBIAS ramped together from zero in 1 us and taps behind 10 kohm. At ss_cold, where the hold line
+NHOLD settles slowest (105 mV short of its settled level 400 us after the ramp, against 21 mV at ss_hot and
+8 mV at tt, while at the fast corners it stayed within 10 mV of its level at 400 us from 170 us on), the
+search landed on code 15 after a wait of 100 and 200 us, 14 after 300 us, 12 after 400 and 500 us, and 8
+after 525, 550, 575, 600, 700 and 800 us, against 8 from settled supplies.
+
 After calibration SEL is registered at each rising clock edge. A select of another channel turns every
 channel off at that edge and turns the new one on at the next falling edge, so there is half a clock of
-break-before-make. Settling is counted from the sampling edge.
+break-before-make. The new channel's S stays on its shunt until a small device beside the pair senses
+that the pair conducts, so S never floats while its gate rises. The sense can set only once the shunt has
+pulled S near GND, which the pin's 10 kohm resistor allows. A pin driven from a low impedance, or with a
+capacitor on it, holds S near the pin's voltage, so the shunt stays on and draws current from the pin for
+as long as the channel is on, and a capacitor on the pin is discharged toward GND at every select. Settling
+is counted from the sampling edge.
 
 Every 512 clocks after the search the replica and the comparator wake for 18 clocks (a search bit's
 warm-up and slot), and the code is set to move one step toward VREF. The step is held until the next
@@ -138,6 +154,13 @@ with the replica, level shifters, bias, DAC and comparator from their schematics
 from the logic's Icarus bench and its OpenROAD flow. The run is named in the table's first line.
 
 .. include:: datasheet_rows.rst
+
+The figures of t_on and t_off are the delays from CH_EN at 0.8 V to OUT at 90 % and at 10 %, with 4 V from
+50 ohm at the pin, so they bound the 10 to 90 % edges from above. With the pin driven so, the shunt stays on
+through the whole on-time at ss_cold and ss_hot (see the tap pin's source in Operation).
+
+The figure of start_up holds for VDDH and VSSH ramped in 10 us, IBIAS at 60 us and VDDL at 100 us, and for
+VDDL first. With every supply ramped together in 1 us the highest V_GS is above this limit.
 
 The switch's sampled thermal noise on the 5 pF capacitor is an estimate from ``.noise`` of a resistor
 equal to the channel's DC on-resistance at 2 V in, behind the silent 10 kohm board resistor: 1.95 uV rms

@@ -16,7 +16,7 @@ driver's gate-source voltage equals VREF, and the code then tracks VREF one step
                       │     │      G ◄── off_driver (boost C_off)         │
                       │     └────────────▲─────────────▲─────────────────┘
  CH_EN[k] (1.8 V) ──► level_shifter ── SH, ON/ON_N (VSSH..VDDL), OFF_N/OFF (VDDH..VDDH-3.5 V)
-                        ▲ SNS: the pair's own V_GS sense, which lets SH fall once the pair conducts
+                        ▲ SNS: the pair's own V_GS sense, which lets SH fall once the pair conducts with S near GND
  IBIAS ─► bias_gen ─► hold_dac ◄─ DAC[3:0] ── NHOLD / PHOLD ─► every driver and the replica
  VREF ──────────────► comparator ◄── GREP ◄── replica (the channel's leaves at full size, IN = OUT = GND)
  CLK, EN, SEL[1:0], TRIM ─► trugate_ctrl (SystemVerilog) ─► CH_EN[3:0], DAC[3:0], REP_EN, CMP_EN ◄─ CMP_OUT
@@ -67,6 +67,13 @@ pending list.
 | replica_reenable_peak | ≤ 5 V | 3.539 | 4.426, ff_hot | met | schematic |
 | model_t_on_settled | ≤ 250 ns | none | none | not measured | none |
 | model_t_off | ≤ 15 % | none | none | not measured | none |
+
+The figures of t_on and t_off are the delays from CH_EN at 0.8 V to OUT at 90 % and at 10 %, with 4 V from
+50 ohm at the pin, so they bound the 10 to 90 % edges from above. With the pin driven so, the shunt stays on
+through the whole on-time at ss_cold and ss_hot (see the tap pin's source in Operation).
+
+The figure of start_up holds for VDDH and VSSH ramped in 10 us, IBIAS at 60 us and VDDL at 100 us, and for
+VDDL first. With every supply ramped together in 1 us the highest V_GS is above this limit.
 
 That run ended in `SIGNOFF FAIL trugate_mux`. Besides `device_ratings`, which stands open, the model bench
 stopped at four corners: its DC fixtures left the level shifter's new sense latch to the operating point,
@@ -138,12 +145,12 @@ the pinned Python packages in `build/venv`.
 
 | Pin | Direction | Level | Notes |
 |---|---|---|---|
-| TAP0..TAP3 | in/out | 0 to 4 V | each behind a 10 kohm board resistor |
+| TAP0..TAP3 | in/out | 0 to 4 V | each behind a 10 kohm board resistor, with no capacitor on the pin |
 | OUT | in/out | 0 to 4 V | drives the ADC's 5 pF sampling capacitor |
 | VREF | in | 3.0 V | target V_GS, gate load only |
 | IBIAS | in | 1.0 uA | sunk into an NMOS diode to GND |
 | CLK | in | 1.8 V, 1 MHz | logic clock |
-| EN, SEL[1:0] | in | 1.8 V | EN low resets the logic and turns every channel off; SEL is sampled at each rising clock edge and must be stable 100 ns before it |
+| EN, SEL[1:0] | in | 1.8 V | EN low resets the logic and turns every channel off, and rises at least 525 us after the supplies and IBIAS are within range (see Operation); SEL is sampled at each rising clock edge and must be stable 100 ns before it |
 | TRIM_LOAD, TRIM[3:0] | in | 1.8 V | a code to start from in place of the search, read two clocks after EN rises; tied to GND in every sign-off bench but the stress bench's EN-drop and wake decks |
 | VDDH_CH0..3 | supply | 8.0 +/- 0.3 V | each channel's high supply, kept apart so that its current can be measured |
 | VDDH | supply | 8.0 +/- 0.3 V | shared blocks |
@@ -158,6 +165,16 @@ down. Two clocks after EN passes its synchronizer, the replica and the comparato
 later the logic decides one DAC bit every 14 clocks, MSB first, and keeps a bit when the replica's gate is
 below VREF. Calibration ends at clock 62 after EN rises.
 
+Raise EN only once the supplies and IBIAS have been within range for at least 525 us. A search started
+earlier, while the bias and hold lines still charge, lands on a wrong code, which tracking then corrects by
+one step per wake at select edges. The wait comes from the bench `enable_wait` (`signoff sim
+signoff/trugate_mux.toml enable_wait --corner ss_cold --at wait=...` at commit 9b78d20), with every supply,
+VREF and IBIAS ramped together from zero in 1 us and taps behind 10 kohm. At ss_cold, where the hold line
+NHOLD settles slowest (105 mV short of its settled level 400 us after the ramp, against 21 mV at ss_hot and
+8 mV at tt, while at the fast corners it stayed within 10 mV of its level at 400 us from 170 us on), the
+search landed on code 15 after a wait of 100 and 200 us, 14 after 300 us, 12 after 400 and 500 us, and 8
+after 525, 550, 575, 600, 700 and 800 us, against 8 from settled supplies.
+
 The code then follows the die's temperature. Every 512 clocks the replica and the comparator wake for 18
 clocks (a search bit's warm-up and slot), and the code is set to move one step toward VREF. The step is
 held until the next select of another channel and applied at its sampling edge, while every channel is
@@ -171,9 +188,11 @@ After calibration SEL is sampled at each rising clock edge into a register, and 
 decoded from that register. A select of another channel turns every channel off at that edge and turns
 the new one on at the next falling edge, so there is half a clock of break-before-make. The new channel's S
 stays on its shunt until a small device beside the pair senses that the pair conducts, so S never floats
-while its gate rises. Settling is
-counted from the sampling edge. The logic's ports, timing and testbench are described in
-`doc/notes/logic.md`.
+while its gate rises. The sense can set only once the shunt has pulled S near GND, which the pin's 10 kohm
+resistor allows. A pin driven from a low impedance, or with a capacitor on it, holds S near the pin's
+voltage, so the shunt stays on and draws current from the pin for as long as the channel is on, and a
+capacitor on the pin is discharged toward GND at every select. Settling is counted from the sampling edge.
+The logic's ports, timing and testbench are described in `doc/notes/logic.md`.
 
 ## Design files
 
