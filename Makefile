@@ -131,6 +131,25 @@ mismatch-corners: all layout
 	done
 	$(PYTHON_ENV)/bin/python doc/mismatch_corners.py $$(git rev-parse --short HEAD) $(addprefix $(MISMATCH_RUNS)/,$(MISMATCH_CORNERS))
 
+# The wait before EN after power-up, for the Operation section of the README and the datasheet: the
+# search's code at the corner whose bias settles slowest, from settled supplies and with EN the given
+# waits after every supply and IBIAS ramp together from zero. No row names the bench, so check does not
+# call this; make -j 2 enable-wait runs the two parts side by side.
+.PHONY: enable-wait enable-wait-settled enable-wait-ramp
+ENABLE_WAIT_RUNS ?= $(BUILD)/signoff/enable_wait
+ENABLE_WAIT_CORNER ?= ss_cold
+ENABLE_WAITS ?= 500u,525u
+
+enable-wait: enable-wait-settled enable-wait-ramp
+
+enable-wait-settled: all layout
+	signoff sim signoff/trugate_mux.toml enable_wait --corner $(ENABLE_WAIT_CORNER) --at settled=1 \
+	  --out $(ENABLE_WAIT_RUNS)/settled
+
+enable-wait-ramp: all layout
+	signoff sim signoff/trugate_mux.toml enable_wait --corner $(ENABLE_WAIT_CORNER) --at wait=$(ENABLE_WAITS) \
+	  -j 2 --out $(ENABLE_WAIT_RUNS)/ramp
+
 # Coupling of the drawn channel's swinging nodes to G, S, B and BP, from the last sign-off run's extraction
 .PHONY: couplings
 
