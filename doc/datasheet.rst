@@ -105,13 +105,14 @@ replica's gate stays below VREF. Calibration ends at clock 62 after EN rises.
 
 Raise EN only once the supplies and IBIAS have been within range for at least 525 us. A search started
 earlier, while the bias and hold lines still charge, lands on a wrong code, which tracking then corrects by
-one step per wake at select edges. The wait comes from the bench ``enable_wait`` (``signoff sim
-signoff/trugate_mux.toml enable_wait --corner ss_cold --at wait=...`` at commit 9b78d20), with every supply,
-VREF and IBIAS ramped together from zero in 1 us and taps behind 10 kohm. At ss_cold, where the hold line
-NHOLD settles slowest (105 mV short of its settled level 400 us after the ramp, against 21 mV at ss_hot and
-8 mV at tt, while at the fast corners it stayed within 10 mV of its level at 400 us from 170 us on), the
-search landed on code 15 after a wait of 100 and 200 us, 14 after 300 us, 12 after 400 and 500 us, and 8
-after 525, 550, 575, 600, 700 and 800 us, against 8 from settled supplies.
+one step per wake at select edges. The wait comes from ``make enable-wait`` at commit 4ebaddf, which runs
+the bench ``enable_wait`` at ss_cold with every supply, VREF and IBIAS ramped together from zero in 1 us and
+taps behind 10 kohm: the search landed on code 8 with EN 525 us after the ramp and on 12 after 500 us,
+against 8 from settled supplies. The same deck at commit 9b78d20 landed on 15 after 100 and 200 us, 14
+after 300 us, 12 after 400 us, and 8 after 550, 575, 600, 700 and 800 us. ss_cold is where the hold
+line NHOLD settles slowest: when EN rose 400 us after the ramp, in runs of that deck at each corner,
+NHOLD was 105 mV short of its settled level at ss_cold, 21 mV at ss_hot and 8 mV at tt, and at the fast
+corners it had stayed within 10 mV of its level at 400 us from 170 us on.
 
 After calibration SEL is registered at each rising clock edge. A select of another channel turns every
 channel off at that edge and turns the new one on at the next falling edge, so there is half a clock of
