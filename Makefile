@@ -46,9 +46,10 @@ mux: all
 	signoff sim signoff/trugate_mux.toml mux --corner tt
 
 # Tests of the measurement scripts, then every sign-off configuration
-# Four runs at a time: on this 8-core machine eight parallel ngspice runs each took about 1.9 times the CPU
-# time of a run alone (transition bench at tt, 113 s against 59 s), and four took no more than one alone.
-SIGNOFF_JOBS ?= 4
+# One run a core: on this 8-core machine the transition bench at tt took 153 s alone, 192 s each with four
+# side by side and 235 s each with eight (signoff sim at 4ebaddf), so eight at a time finish about 1.6 times
+# as many runs an hour as four, each at about 1.2 times the CPU time.
+SIGNOFF_JOBS ?= $(shell nproc)
 check: all layout
 	python -m pytest -q tests
 	for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
