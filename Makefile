@@ -47,7 +47,7 @@ mux: all
 
 # Tests of the measurement scripts, then every sign-off configuration
 # One run a core: on this 8-core machine the transition bench at tt took 153 s alone, 192 s each with four
-# side by side and 235 s each with eight (signoff sim at 4ebaddf), so eight at a time finish about 1.6 times
+# side by side and 235 s each with eight (signoff sim at c8ceb8c), so eight at a time finish about 1.6 times
 # as many runs an hour as four, each at about 1.2 times the CPU time.
 SIGNOFF_JOBS ?= $(shell nproc)
 check: all layout

@@ -136,7 +136,7 @@ The build also uses ngspice 45 with XSPICE, xschem, Icarus Verilog, Yosys and Op
 | `make tracking` | Channel 0 at ss_hot and ss_cold, started from the code found at the other corner, over eight wakes (about 4.6 ms each, not part of CI) |
 | `make well-caps` | Adds each isolated well's junction capacitance, from the kit's diode models, to the extracted channel and runs the stress bench at ss_cold and ff_cold (`doc/well_capacitance.rst`, not part of CI; set `KLAYOUT_PYTHON` to a Python with the klayout module) |
 | `make mismatch-corners` | The vgs bench over 20 mismatch seeds at ff_hot and ff_cold, and `doc/mismatch_corners.rst` from it (about 60 CPU-minutes, not part of CI) |
-| `make enable-wait` | The bench `enable_wait` at ss_cold: the search's code from settled supplies, and with EN 500 and 525 us after every supply and IBIAS ramp together from zero (over an hour, not part of CI; `make -j 2 enable-wait` runs both parts side by side) |
+| `make enable-wait` | The bench `enable_wait` at ss_cold: the search's code from settled supplies, and with EN 500 and 525 us after every supply and IBIAS ramp together from zero (about 50 minutes at `make -j 2 enable-wait`, which runs both parts side by side; not part of CI) |
 | `make couplings` | Prints the coupling of the drawn channel's swinging nodes to G, S, B and BP from the last sign-off run's extraction |
 
 `make` alone builds the leaf netlists from `xschem/`, compiles the logic for co-simulation and installs
