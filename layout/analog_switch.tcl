@@ -157,24 +157,45 @@ proc ring {x1 y1 x2 y2 kind {oxide thick}} {
     frame mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}] 0.17
 }
 
+# Layer over the box but not over the holes, boxes inside it that do not overlap: painted in bands
+# between the holes' lower and upper edges, each band in pieces between the holes that cross it
+proc paint_around {layer x1 y1 x2 y2 holes} {
+    set ys [list $y1 $y2]
+    foreach hole $holes { lappend ys [lindex $hole 1] [lindex $hole 3] }
+    set ys [lsort -real -unique $ys]
+    set holes [lsort -real -index 0 $holes]
+    foreach low [lrange $ys 0 end-1] high [lrange $ys 1 end] {
+        set x $x1
+        foreach hole $holes {
+            lassign $hole a1 b1 a2 b2
+            if {$b1 >= $high || $b2 <= $low} continue
+            if {$a1 > $x} { paint_box $layer $x $low $a1 $high }
+            set x [expr {max($x, $a2)}]
+        }
+        if {$x < $x2} { paint_box $layer $x $low $x2 $high }
+    }
+}
+
 # Deep n-well at VDDH over the box, under n-well that reaches 0.45 um beyond it, with a ring of
-# n-taps just inside its edge. It is drawn after the rows inside it, so it cuts the isolated p-wells
-# already drawn out of its n-well again; a p-well across its edge is an error.
+# n-taps just inside its edge. It is drawn after the rows inside it, so its n-well is painted around
+# the isolated p-wells already drawn: Magic turns a p-tap that n-well is painted over into an n-tap,
+# and erasing the n-well does not turn it back. A p-well across its edge is an error.
 set holes {}
 
 proc deep_well {x1 y1 x2 y2} {
     paint_box dnwell $x1 $y1 $x2 $y2
-    paint_box nwell [expr {$x1 - 0.45}] [expr {$y1 - 0.45}] [expr {$x2 + 0.45}] [expr {$y2 + 0.45}]
+    set inner {}
     foreach hole $::holes {
         lassign $hole a1 b1 a2 b2
         set inside [expr {$a1 >= $x1 + 1.2 && $a2 <= $x2 - 1.2 && $b1 >= $y1 + 1.2 && $b2 <= $y2 - 1.2}]
         set apart [expr {$a2 <= $x1 - 0.45 || $a1 >= $x2 + 0.45 || $b2 <= $y1 - 0.45 || $b1 >= $y2 + 0.45}]
         if {$inside} {
-            erase_box nwell {*}$hole
+            lappend inner $hole
         } elseif {!$apart} {
             error "the p-well $hole crosses the edge of the deep n-well $x1 $y1 $x2 $y2"
         }
     }
+    paint_around nwell [expr {$x1 - 0.45}] [expr {$y1 - 0.45}] [expr {$x2 + 0.45}] [expr {$y2 + 0.45}] $inner
     ring $x1 $y1 $x2 $y2 n
     pin VDDH m1 [expr {$x1 + 1.5}] [expr {$x2 - 1.0}] [expr {$y1 + 0.205}]
 }
@@ -195,6 +216,9 @@ proc deep_well {x1 y1 x2 y2} {
 # lower left corner, and the well's box is returned.
 proc row {x y kind body devices} {
     set grow [expr {$kind eq "own" ? 0.35 : 0.15}]
+    # A thin row's ring sits 0.05 um further in, so that its p-tap keeps 0.2 um from the high-voltage
+    # implant, which covers the deep n-well's n-well up to the hole's edge (hvdifftap.23: 0.18 um)
+    set inset [expr {$kind eq "thinhole" ? 0.05 : 0.0}]
     set x0 [expr {$x + $grow}]
     set y0 [expr {$y + $grow}]
     set gate_nets {}
@@ -234,7 +258,7 @@ proc row {x y kind body devices} {
     set y1 [expr {$y - 0.55 + 0.7}]
 
     # Wire gates and columns to their tracks
-    set span [dict create sd,$body [list [expr {$x0 + 0.205}]]]
+    set span [dict create sd,$body [list [expr {$x0 + $inset + 0.205}]]]
     foreach device $devices {
         lassign $device name model w l nf gates columns
         if {[llength $gates] == 1} { set gates [lrepeat $nf $gates] }
@@ -269,8 +293,8 @@ proc row {x y kind body devices} {
         hole - thinhole { lappend ::holes $well; erase_box nwell {*}$well }
         own { paint_box nwell {*}$well }
     }
-    ring $x0 $y0 $right $y1 $ring_kind $oxide
-    stack [expr {$x0 + 0.205}] [dict get $track sd,$body] m1 m2
+    ring [expr {$x0 + $inset}] [expr {$y0 + $inset}] [expr {$right - $inset}] [expr {$y1 - $inset}] $ring_kind $oxide
+    stack [expr {$x0 + $inset + 0.205}] [dict get $track sd,$body] m1 m2
     if {$kind ni {nwell sub}} {
         lassign $well a1 b1 a2 b2
         puts [format "well %-5s %6.2f x %5.2f um (%s)" $body [expr {$a2 - $a1}] [expr {$b2 - $b1}] $kind]
