@@ -26,7 +26,8 @@ Block diagram
    VREF -------------> comparator <-- GREP <-- replica (the channel's leaves, IN = OUT = GND)
    CLK, EN, SEL[1:0], TRIM_LOAD, TRIM[3:0] --> trugate_ctrl --> CH_EN[3:0], DAC[3:0], REP_EN, CMP_EN
 
-The drawn channel core is shown below (Magic, ``layout/analog_switch.tcl``, 14659 um2).
+The drawn channel core is shown below (Magic, ``layout/analog_switch.tcl``; 15338 um2, the sign-off's area
+figure from ``signoff run signoff/analog_switch.toml --only drc,lvs,pex`` at commit 6aaf09d).
 
 .. image:: analog_switch_layout.png
    :width: 480

@@ -14,6 +14,12 @@ Failures met while analog_switch was drawn in its Magic Tcl script, with the fix
 | The keeper's stack of 20 um devices does not fit one row | Folded as series pairs over several rows |
 | Mirror devices of one finger cannot be placed common-centroid | Mirror devices drawn as 1 um unit fingers with dummies at both ends |
 | The script's router finds no room for a net | The net is moved to the front of the routing order and the plan starts again |
+| A thin clamp diode's p-tap ring came out under both implants, with the p-implant 0.005 um beyond it (psd.5a: 0.125 um): Magic turns a p-tap that n-well is painted over into an n-tap, and erasing the n-well does not turn it back | The deep n-well's n-well is painted around the isolated p-wells, never over them |
+| A thin ring 0.15 um from the high-voltage implant, which Magic draws over the whole of the deep n-well's n-well (hvdifftap.23: 0.18 um) | A thin row's ring sits 0.05 um further inside its well, 0.2 um from the implant |
+
+The sign-off's DRC does not report either of these two. A KLayout script run outside the project,
+which checks just these two rules as the kit's rule book states them, found no fault in the layout of
+commit 6aaf09d.
 
 After the circuit changes (the off follower among the VSSH devices, sixteen keeper devices, M37 at 64 um,
 C_off 12 x 12 um, C_on 14 x 14 um, M_on at 4 um) the script passed DRC and LVS at its first run; only the
